@@ -1,5 +1,6 @@
 frontend X follower loop gain
 .include rig.inc
+.include phase_margin.inc
 .param cd=40p
 
 * SUPPLY AND BIAS
@@ -56,7 +57,7 @@ let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac ugf when loop_db=0
 meas ac phase_at_ugf find loop_deg when loop_db=0
-let pm_deg = 180 + phase_at_ugf
+let pm_deg = margin_deg(phase_at_ugf)
 let ugf_mhz = ugf/1e6
 print pm_deg ugf_mhz
 

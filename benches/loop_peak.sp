@@ -1,5 +1,6 @@
 peak detector loop gain while tracking
 .include rig.inc
+.include phase_margin.inc
 
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
@@ -75,9 +76,9 @@ meas ac phase_mid find deg_mid when db_mid=0 fall=1
 meas ac phase_fast find deg_fast when db_fast=0 fall=1
 
 * FIGURES
-let pm_slow_deg = 180+phase_slow
-let pm_mid_deg = 180+phase_mid
-let pm_fast_deg = 180+phase_fast
+let pm_slow_deg = margin_deg(phase_slow)
+let pm_mid_deg = margin_deg(phase_mid)
+let pm_fast_deg = margin_deg(phase_fast)
 let pm_deg = min(pm_slow_deg, min(pm_mid_deg, pm_fast_deg))
 let ugf_slow_mhz = ugf_slow/1e6
 let ugf_fast_mhz = ugf_fast/1e6
