@@ -61,3 +61,41 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# CROSSINGS
+# Run by hand, outside sign-off. Each block's short benches at every crossing, then the
+# channel and inject benches once at Cd 40 pF; doc/crossings.md records the results.
+CROSSING_CORNERS := ss_hot_low,fs_hot_low,ff_hot_low,ff_cold_high,sf_cold_high,sf_cold_shift
+CROSSING_BENCHES := ac noise loop_ccii loop_peak bias_op frontend_op peak_lag rundown_current comparator_delay shifters
+JOBS ?= 3
+.PHONY: crossings
+crossings: build
+	$(PYTHON) tools/crossings.py
+	@mkdir -p build/crossings/logs
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim build/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 -j $(JOBS) \
+	    --out build/crossings/$$bench > build/crossings/logs/$$bench.log 2>&1; \
+	  tail -n 25 build/crossings/logs/$$bench.log; \
+	done
+	for bench in channel inject; do \
+	  signoff sim build/crossings.toml $$bench --corner $(CROSSING_CORNERS) --samples 0 --at cd=40p -j $(JOBS) \
+	    --out build/crossings/$$bench > build/crossings/logs/$$bench.log 2>&1; \
+	  tail -n 25 build/crossings/logs/$$bench.log; \
+	done
+
+# LAYOUT
+# Magic starts from an empty folder, since a frontend.mag left from an earlier run is read
+# back without its generated subcells. Magic writes rppd without EXTBlock, which is added after.
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+.PHONY: layout layout-png
+layout: build/layout/frontend.gds
+build/layout/frontend.gds: layout/frontend.tcl layout/extblock.py
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/frontend.tcl \
+	  > magic.log 2>&1 < /dev/null
+	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "Magic wrote no GDS"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-png: build/layout/frontend.gds
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=doc/frontend_layout.png
