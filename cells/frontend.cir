@@ -23,11 +23,16 @@ XMCASFB GAIN PAIRCASC DFB DFB sg13_hv_pmos w=10u l=0.5u ng=2 ; keeps the pair dr
 XMLOADD MIRROR MIRROR VSS VSS sg13_hv_nmos w=32u l=4u ng=4 ; long mirror for low flicker noise
 XMLOADA GAIN MIRROR VSS VSS sg13_hv_nmos w=32u l=4u ng=4 ; same as XMLOADD
 XMMOFF MIRROR PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: MIRROR to VSS
-XCT1 TAIL VSS cap_cmim w=36.5u l=36.5u ; holds the tail above about 40 MHz, where the slow mirror drops out
-XCT2 TAIL VSS cap_cmim w=36.5u l=36.5u ; tail capacitor unit
-XCT3 TAIL VSS cap_cmim w=36.5u l=36.5u ; tail capacitor unit
-XCT4 TAIL VSS cap_cmim w=36.5u l=36.5u ; tail capacitor unit
-XCT5 TAIL VSS cap_cmim w=36.5u l=36.5u ; tail capacitor unit
+XCT1 TAIL VSS cap_cmim w=25.77u l=25.77u ; holds the tail above about 40 MHz, where the slow mirror drops out; ten 1 pF units
+XCT2 TAIL VSS cap_cmim w=25.77u l=25.77u ; tail capacitor unit
+XCT3 TAIL VSS cap_cmim w=25.77u l=25.77u ; tail capacitor unit
+XCT4 TAIL VSS cap_cmim w=25.77u l=25.77u ; tail capacitor unit
+XCT5 TAIL VSS cap_cmim w=25.77u l=25.77u ; tail capacitor unit
+XCT6 TAIL VSS cap_cmim w=25.77u l=25.77u ; tail capacitor unit
+XCT7 TAIL VSS cap_cmim w=25.77u l=25.77u ; tail capacitor unit
+XCT8 TAIL VSS cap_cmim w=25.77u l=25.77u ; tail capacitor unit
+XCT9 TAIL VSS cap_cmim w=25.77u l=25.77u ; tail capacitor unit
+XCT10 TAIL VSS cap_cmim w=25.77u l=25.77u ; tail capacitor unit
 
 * GAIN NODE
 XMABIAS GAIN PBIAS VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1 ; one finger of a unit, 5 uA
@@ -41,41 +46,64 @@ XMGOFF GATE PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 ; PD: output devices 
 XMOUTX XSRC GATE VDDA VDDA sg13_hv_pmos w=24u l=0.4u ng=4 ; X output device, 40 uA at rest
 XMOUTZ ZSRC GATE VDDA VDDA sg13_hv_pmos w=24u l=0.4u ng=4 ; Z copy, same as XMOUTX
 XMCASX X PCASC XSRC VDDA sg13_hv_pmos w=64u l=0.8u ng=8 ; X cascode
-XMCASZ Z PCASC ZSRC VDDA sg13_hv_pmos w=64u l=0.8u ng=8 ; Z cascode, same as XMCASX
+XMCASZ ZOUT PCASC ZSRC VDDA sg13_hv_pmos w=64u l=0.8u ng=8 ; Z cascode, same as XMCASX
 XMSINKX XSINK NBIAS VSS VSS sg13_hv_nmos w=8u l=2u ng=4 ; four units, 40 uA
-XMSINKZ ZSINK NBIAS VSS VSS sg13_hv_nmos w=8u l=2u ng=4 ; same as XMSINKX
+XMSINKZ ZSINK NBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=3 ; three units, XMSINKZHALF and XMTRIM make the fourth
+XMSINKZHALF ZSINK NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; half unit
+XMTRIM ZSINK TRIMGATE VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; half unit on the held gate, 5 uA at NBIAS
 XMSCASX X VBNC XSINK VSS sg13_hv_nmos w=8u l=2u ng=4 ; sink cascode
-XMSCASZ Z VBNC ZSINK VSS sg13_hv_nmos w=8u l=2u ng=4 ; same as XMSCASX
+XMSCASZ ZOUT VBNC ZSINK VSS sg13_hv_nmos w=8u l=2u ng=4 ; same as XMSCASX
 
 * X CAPACITOR
 XRX X XCAP VSS rppd w=10u l=4u b=0 ; 110 ohm, the zero with Cx holds the phase margin at Cd 2 pF
-XCX1 XCAP VSS cap_cmim w=36.5u l=36.5u ; Cx unit, 2 pF
-XCX2 XCAP VSS cap_cmim w=36.5u l=36.5u ; Cx unit
-XCX3 XCAP VSS cap_cmim w=36.5u l=36.5u ; Cx unit
-XCX4 XCAP VSS cap_cmim w=36.5u l=36.5u ; Cx unit
-XCX5 XCAP VSS cap_cmim w=36.5u l=36.5u ; Cx unit
-XCX6 XCAP VSS cap_cmim w=36.5u l=36.5u ; Cx unit
-XCX7 XCAP VSS cap_cmim w=36.5u l=36.5u ; Cx unit
-XCX8 XCAP VSS cap_cmim w=36.5u l=36.5u ; Cx unit
-XCX9 XCAP VSS cap_cmim w=36.5u l=36.5u ; Cx unit
+XCX1 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx, eighteen 1 pF units
+XCX2 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX3 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX4 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX5 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX6 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX7 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX8 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX9 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX10 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX11 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX12 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX13 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX14 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX15 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX16 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX17 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX18 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
 
 * FEEDBACK NETWORK
 XRF Z RFLOW VSS rppd w=1u l=127.4u b=0 ; Rf, 32.8 kohm
 XMRFN RFLOW RFOPEN_HB VREF VSS sg13_hv_nmos w=80u l=0.45u ng=8 ; Rf switch at the VREF end, 40 ohm
 XMRFP RFLOW RFOPEN_H VREF VDDA sg13_hv_pmos w=80u l=0.4u ng=8 ; Rf switch, PMOS half
-XCF1 Z VREF cap_cmim w=36.5u l=36.5u ; Cf unit, 2 pF, bottom plate on VREF
-XCF2 Z VREF cap_cmim w=36.5u l=36.5u ; Cf unit
-XCF3 Z VREF cap_cmim w=36.5u l=36.5u ; Cf unit
-XCF4 Z VREF cap_cmim w=36.5u l=36.5u ; Cf unit
-XCF5 Z VREF cap_cmim w=36.5u l=36.5u ; Cf unit
-XCF6 Z VREF cap_cmim w=36.5u l=36.5u ; Cf unit
-XCF7 Z VREF cap_cmim w=36.5u l=36.5u ; Cf unit
-XCF8 Z VREF cap_cmim w=36.5u l=36.5u ; Cf unit
-XCF9 Z VREF cap_cmim w=36.5u l=36.5u ; Cf unit
-XCF10 Z VREF cap_cmim w=36.5u l=36.5u ; Cf unit
+XCF1 Z VREF cap_cmim w=25.77u l=25.77u ; Cf, twenty 1 pF units of 25.77 um, the largest square under the 30 um generator limit that gives a round value; bottom plate on VREF
+XCF2 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF3 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF4 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF5 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF6 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF7 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF8 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF9 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF10 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF11 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF12 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF13 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF14 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF15 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF16 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF17 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF18 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF19 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
+XCF20 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
 
 * TEST INJECTION
-XCINJ INJMID INJ cap_cmim w=36.5u l=36.5u ; Cinj, one Cf unit, bottom plate on the pin
+XCINJ1 INJMID INJ cap_cmim w=25.77u l=25.77u ; Cinj, two Cf units, bottom plate on the pin
+XCINJ2 INJMID INJ cap_cmim w=25.77u l=25.77u ; Cinj unit
+XCINJTRIM INJMID INJ cap_cmim w=6.6u l=6.6u ; 66 fF, makes up for the Z node capacitance and the conveyor's current gain
 XRINJ INJMID INJTOP VSS rppd w=1u l=194.4u b=0 ; 50 kohm, slows a tester edge to about 1 mV/ns at Z
 XMTESTN INJTOP TEST_H X VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; TEST switch
 XMTESTP INJTOP TEST_HB X VDDA sg13_hv_pmos w=2u l=0.4u ng=1 ; TEST switch, PMOS half
@@ -88,13 +116,35 @@ XMXCLP X XCLAMP_HB VREF VDDA sg13_hv_pmos w=4u l=0.4u ng=1 ; X clamp, PMOS half
 XMZRSN Z ZRESET_H VREF VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; Z reset
 XMZRSP Z ZRESET_HB VREF VDDA sg13_hv_pmos w=4u l=0.4u ng=1 ; Z reset, PMOS half
 
-* WIRE LOADS
-XWGAIN GAIN VSS cparasitic C=5f ; estimate
-XWGATE GATE VSS cparasitic C=10f ; estimate, three gates
-XWDFB DFB VSS cparasitic C=10f ; estimate
-XWDY DY VSS cparasitic C=10f ; estimate
-XWMIRROR MIRROR VSS cparasitic C=5f ; estimate
-XWTAIL TAIL VSS cparasitic C=20f ; estimate
-XWX X VSS cparasitic C=50f ; estimate, detector pad route not included
-XWZ Z VSS cparasitic C=50f ; estimate, Rf and Cf route
+* Z NULL
+* While ZRESET is high, Z is held at VREF and the Z output is parted from it at ZOUT. The null
+* amplifier sets XMTRIM until no current is left at ZOUT, and the gate is held through the window.
+XMZLINKN ZOUT ZRESET_HB Z VSS sg13_hv_nmos w=10u l=0.45u ng=1 ; joins ZOUT to Z while ZRESET is low, wide so its charge at closing offsets part of the Rf switch kick
+XMZLINKP ZOUT ZRESET_H Z VDDA sg13_hv_pmos w=8u l=0.4u ng=1 ; PMOS half
+XMZOFF ZOUT PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: ZOUT to VSS, since at VREF it stalled gmin stepping beside active copies
+XMNULLTAIL NULLTAIL PBIAS VDDA VDDA sg13_hv_pmos w=8u l=2u ng=2 ; one unit, 10 uA
+XMNULLTAILOFF NULLTAIL PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: pair sources to VSS
+XMNULLIN NULLDIODE ZOUT NULLTAIL NULLTAIL sg13_hv_pmos w=4u l=1u ng=1 ; senses ZOUT, small to keep the null loop crossover near 30 MHz
+XMNULLREF NULLOUT VREF NULLTAIL NULLTAIL sg13_hv_pmos w=4u l=1u ng=1 ; same as XMNULLIN
+XMNULLDIODE NULLDIODE NULLDIODE VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; mirror
+XMNULLMIRROR NULLOUT NULLDIODE VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; same as XMNULLDIODE
+XMNULLDIODEOFF NULLDIODE PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: mirror off
+XMNULLOUTOFF NULLOUT PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: trim off
+XMSAMPLE NULLOUT ZRESET_H NULLMID VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; null amplifier onto the trim gate while ZRESET is high
+XMTRIMHOLD NULLMID ZRESET_HB TRIMGATE NULLMID sg13_hv_pmos w=0.5u l=0.4u ng=1 ; hold switch, opens early on the rising ZRESET_HB so XMPARK cannot close first
+XMPARK NULLMID ZRESET_H TRIMREF NULLMID sg13_hv_pmos w=1u l=0.4u ng=1 ; parks the hold switch on TRIMREF, away from the amplifier's swing
+XRZERO TRIMGATE TRIMCAP VSS rppd w=1u l=60u b=0 ; 15.6 kohm, loop zero near 5 MHz
+XCHOLD1 TRIMCAP VSS cap_cmim w=25.77u l=25.77u ; hold capacitor, two 1 pF units
+XCHOLD2 TRIMCAP VSS cap_cmim w=25.77u l=25.77u ; hold capacitor unit
+XMLEAK1 TRIMGATE VSS LEAK1 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; about 140 Mohm in eight 100 um sections, gives the held gate a DC level with under 1 nA of droop
+XMLEAK2 LEAK1 VSS LEAK2 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
+XMLEAK3 LEAK2 VSS LEAK3 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
+XMLEAK4 LEAK3 VSS LEAK4 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
+XMLEAK5 LEAK4 VSS LEAK5 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
+XMLEAK6 LEAK5 VSS LEAK6 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
+XMLEAK7 LEAK6 VSS LEAK7 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
+XMLEAK8 LEAK7 VSS TRIMREF TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
+XMREFFEED TRIMREF PBIAS VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1 ; 5 uA into the trim replica
+XMREFDIODE TRIMREF TRIMREF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; replica of XMTRIM, takes the leak device's channel charge that upset NBIAS
+XMREFOFF TRIMREF PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: replica off
 .ends

@@ -1,13 +1,13 @@
 .subckt peakhold VDDA VSS VREF IN HOLDC VBN VBNC VBP VBPC PD_H PD_HB ARM_H ARM_HB HOLD_H HOLD_HB HRESET_H HRESET_HB
 * INPUT PAIR
 XMTAIL TAIL VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=4 ; four units, 40 uA
-XMIN DIN IN TAIL VSS sg13_hv_nmos w=32u l=1u ng=4 ; near weak inversion, 0.29 mS
-XMFB DFB HOLDC TAIL VSS sg13_hv_nmos w=32u l=1u ng=4 ; same as XMIN, gate on the hold node
+XMIN DIN IN TAIL VSS sg13_hv_nmos w=64u l=2u ng=8 ; near weak inversion, 128 um2 so the pair offset stays near 1 mV
+XMFB DFB HOLDC TAIL VSS sg13_hv_nmos w=64u l=2u ng=8 ; same as XMIN, gate on the hold node
 XMCIN GATE HOLD_HB DIN VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; cascode, and cut in HOLD so the input side cannot pull GATE down during rundown
 XMCFB MIRROR PD_HB DFB VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; cascode, keeps both pair drains at one level against DIBL offset
 
 * CURRENT SUBTRACTION
-XMMD MIRROR MIRROR VDDA VDDA sg13_hv_pmos w=40u l=0.7u ng=8 ; weak inversion, so GATE can rise close to VDDA
+XMMD MIRROR MIRROR VDDA VDDA sg13_hv_pmos w=40u l=0.7u ng=8 ; moderate inversion, so GATE can rise close to VDDA, and long for matching
 XMMO GATE MIRROR VDDA VDDA sg13_hv_pmos w=40u l=0.7u ng=8 ; feedback current back to GATE, which is left with I(IN side) - I(HOLDC side)
 
 * CHARGING PATH

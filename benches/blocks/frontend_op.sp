@@ -1,9 +1,9 @@
-frontend operating point, gain, lag and power-down
+frontend operating point, gain, lag, Z null and power-down
 .include ../rig.inc
 
-* Two channels share the detector pulse and differ only in Cd, a third sits in power-down,
-* a fourth takes a test step on INJ with Rf open and a fifth wakes from power-down.
-.subckt channel vdda xin z vref_pin pd_h pd_hb clamp_h clamp_hb zrst_h zrst_hb test_h test_hb inj
+* Two channels take the detector pulse in a normal window and differ only in Cd, a third sits
+* in power-down, two run TEST windows with and without the INJ step, and one wakes from power-down.
+.subckt channel vdda xin z vref_pin pd_h pd_hb clamp_h clamp_hb zrst_h zrst_hb rfo_h rfo_hb test_h test_hb inj
 xib ibias ibias_src
 xbias vdda_bias 0 ibias pd_h pd_hb vbn vbnc vbp vbpc bias
 vbiasmeter vdda vdda_bias 0
@@ -15,8 +15,8 @@ rxcl clamp_h xclamp_h 1k
 rxclb clamp_hb xclamp_hb 1k
 rzrs zrst_h zreset_h 1k
 rzrsb zrst_hb zreset_hb 1k
-rrfo test_h rfopen_h 1k
-rrfob test_hb rfopen_hb 1k
+rrfo rfo_h rfopen_h 1k
+rrfob rfo_hb rfopen_hb 1k
 rinj inj inj_pin 50
 xfe vdda_fe 0 vref xin xin vref z inj_pin vbn vbnc vbp vbpc pd_h pd_hb test_h_in test_hb_in
 + xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb frontend
@@ -25,7 +25,7 @@ xcload z 0 cap_cmim w=11.5u l=11.5u
 ileak xin 0 10p
 .ends channel
 
-* SUPPLIES AND CONTROL
+* SUPPLIES
 vdda vdda 0 {vdd}
 vlow low 0 0
 vhigh high 0 {vdd}
@@ -33,45 +33,68 @@ xvrefa vrefa vref_src
 xvrefb vrefb vref_src
 xvrefp vrefp vref_src
 xvreft vreft vref_src
+xvrefd vrefd vref_src
 xvrefw vrefw vref_src
 vinj inj 0 {vdd/2+0.5}
-vstep step 0 pwl(0 {vdd/2+0.5} 300n {vdd/2+0.5} 305n {vdd/2-0.5})
 
-* WAKE
-* PD falls at 0.1 us, the X clamp opens 0.5 us later and the Z reset 0.8 us later, as in a wake window.
-vpdw pdw 0 pwl(0 {vdd} 100n {vdd} 102n 0)
-vpdwb pdwb 0 pwl(0 0 100n 0 102n {vdd})
-vxclw xclw 0 pwl(0 {vdd} 600n {vdd} 602n 0)
-vxclwb xclwb 0 pwl(0 0 600n 0 602n {vdd})
-vzrsw zrsw 0 pwl(0 {vdd} 900n {vdd} 902n 0)
-vzrswb zrswb 0 pwl(0 0 900n 0 902n {vdd})
+* WINDOW TIMING
+* Every window starts at t0. The normal and TEST windows start from DONE, the wake window
+* from power-down, so its PD release is the start.
+.param t0=0.2u
+.param txcl={t0+0.5u} tzrs={t0+0.8u} ttrack={t0+1.8u} thold={t0+3.2u} tq={t0+2u}
+.param edge=2n
+
+* NORMAL WINDOW
+vxcl xcl 0 pwl(0 0 {t0} 0 {t0+edge} {vdd} {txcl} {vdd} {txcl+edge} 0)
+vxclb xclb 0 pwl(0 {vdd} {t0} {vdd} {t0+edge} 0 {txcl} 0 {txcl+edge} {vdd})
+vzrs zrs 0 pwl(0 0 {t0} 0 {t0+edge} {vdd} {tzrs} {vdd} {tzrs+edge} 0)
+vzrsb zrsb 0 pwl(0 {vdd} {t0} {vdd} {t0+edge} 0 {tzrs} 0 {tzrs+edge} {vdd})
+
+* TEST WINDOW
+* ZRESET stays high until TRACK and returns at HOLD, and Rf is open for TRACK.
+vtzrs tzrs 0 pwl(0 {vdd} {ttrack} {vdd} {ttrack+edge} 0 {thold} 0 {thold+edge} {vdd})
+vtzrsb tzrsb 0 pwl(0 0 {ttrack} 0 {ttrack+edge} {vdd} {thold} {vdd} {thold+edge} 0)
+vtrfo trfo 0 pwl(0 0 {ttrack} 0 {ttrack+edge} {vdd} {thold} {vdd} {thold+edge} 0)
+vtrfob trfob 0 pwl(0 {vdd} {ttrack} {vdd} {ttrack+edge} 0 {thold} 0 {thold+edge} {vdd})
+vstep step 0 pwl(0 {vdd/2+0.5} {tq} {vdd/2+0.5} {tq+5n} {vdd/2-0.5})
+
+* WAKE WINDOW
+vpdw pdw 0 pwl(0 {vdd} {t0} {vdd} {t0+edge} 0)
+vpdwb pdwb 0 pwl(0 0 {t0} 0 {t0+edge} {vdd})
+vxclw xclw 0 pwl(0 {vdd} {txcl} {vdd} {txcl+edge} 0)
+vxclwb xclwb 0 pwl(0 0 {txcl} 0 {txcl+edge} {vdd})
+vzrsw zrsw 0 pwl(0 {vdd} {tzrs} {vdd} {tzrs+edge} 0)
+vzrswb zrswb 0 pwl(0 0 {tzrs} 0 {tzrs+edge} {vdd})
 
 * CHANNELS
-xa vdda xa za vrefa low high low high low high low high inj channel
-xb vdda xb zb vrefb low high low high low high low high inj channel
-xp vdda xp zp vrefp high low high low high low low high inj channel
-xt vdda xt zt vreft low high low high low high high low step channel
-xw vdda xw zw vrefw pdw pdwb xclw xclwb zrsw zrswb low high inj channel
+xa vdda xa za vrefa low high xcl xclb zrs zrsb low high low high inj channel
+xb vdda xb zb vrefb low high xcl xclb zrs zrsb low high low high inj channel
+xp vdda xp zp vrefp high low high low high low low high low high inj channel
+xt vdda xt zt vreft low high xcl xclb tzrs tzrsb trfo trfob high low step channel
+xd vdda xd zd vrefd low high xcl xclb tzrs tzrsb trfo trfob high low inj channel
+xw vdda xw zw vrefw pdw pdwb xclw xclwb zrsw zrswb low high low high inj channel
 cda xa 0 2p
 cdb xb 0 40p
 cdp xp 0 40p
 cdt xt 0 40p
+cdd xd 0 40p
 cdw xw 0 40p
 
 * DETECTOR
-* 18 pC as 45 uA for 400 ns at half amplitude, with 5 ns edges
-ipulsea xa 0 dc 0 pulse(0 45u 200n 5n 5n 395n 20u)
-ipulseb xb 0 dc 0 pulse(0 45u 200n 5n 5n 395n 20u)
+* 18 pC as 45 uA for 400 ns at half amplitude, with 5 ns edges, 0.2 us into TRACK
+ipulsea xa 0 dc 0 pulse(0 45u {tq} 5n 5n 395n 20u)
+ipulseb xb 0 dc 0 pulse(0 45u {tq} 5n 5n 395n 20u)
 idca xa 0 dc 0 ac 1
 
 .control
 * REST
+* The channels sit in DONE here, so the Z trim holds the level its leak device gives at DC
+* and the Z rest current is not nulled. The nulled level is taken in the windows below.
 op
 let idd_ua = i(v.xa.vfemeter)*1e6
-let z_rest_na = -i(v.xa.vrefmeter)*1e9
 let x_offset_mv = (v(xa) - v(vrefa))*1e3
 let pd_current_na = i(v.xp.vfemeter)*1e9
-print idd_ua z_rest_na x_offset_mv pd_current_na
+print idd_ua x_offset_mv pd_current_na
 
 * DC TRANSFER
 dc idca 0 30u 0.5u
@@ -95,34 +118,55 @@ let en_10k_nv = onoise_spectrum[10]*1e9
 let en_100k_nv = onoise_spectrum[20]*1e9
 print en_10k_nv en_100k_nv
 
-* PULSE
+* WINDOWS
 tran 0.5n 10u
+
+* Z at the start of TRACK, after the null
 let za_rel = v(za) - v(vrefa)
 let zb_rel = v(zb) - v(vrefb)
-meas tran peak_a max za_rel from=0 to=2u
-meas tran peak_b max zb_rel from=0 to=2u
+meas tran za_track find za_rel at=2u
+meas tran ia_track find i(v.xa.vrefmeter) at=2u
+let z_offset_track_mv = za_track*1e3
+let z_rest_na = -ia_track*1e9
+print z_offset_track_mv z_rest_na
+
+* PULSE
+meas tran peak_a max za_rel from=2u to=3.4u
+meas tran peak_b max zb_rel from=2u to=3.4u
 meas tran t50_a when za_rel=peak_a/2 rise=1
 meas tran t50_b when zb_rel=peak_b/2 rise=1
 let lag_diff_ns = (t50_b - t50_a)*1e9
 let peak_diff_lsb = (peak_a - peak_b)/2.93m
-meas tran qa integ i(v.xa.vrefmeter) from=0 to=10u
-meas tran qb integ i(v.xb.vrefmeter) from=0 to=10u
+meas tran qa integ i(v.xa.vrefmeter) from=2u to=10u
+meas tran qb integ i(v.xb.vrefmeter) from=2u to=10u
 let charge_gain_a = -qa/18p
 let charge_gain_b = -qb/18p
 let peak_a_mv = peak_a*1e3
+print lag_diff_ns peak_diff_lsb peak_a_mv charge_gain_a charge_gain_b
+
+* TEST WINDOW
+* The Rf switch kicks Z when it opens, so the drift is taken from 50 ns into TRACK.
+let zd_rel = v(zd) - v(vrefd)
 let zt_rel = v(zt) - v(vreft)
-meas tran zt_before find zt_rel at=290n
-meas tran zt_after find zt_rel at=2u
-let inject_step_mv = (zt_after - zt_before)*1e3
+meas tran zd_before find zd_rel at=1.99u
+meas tran zd_start find zd_rel at=2.05u
+meas tran zd_end find zd_rel at=3.39u
+let z_drift_test_mv = (zd_end - zd_start)*1e3
+let test_edge_mv = (zd_start - zd_before)*1e3
+meas tran zt_start find zt_rel at=2.05u
+meas tran zt_end find zt_rel at=3.39u
+let inject_step_mv = (zt_end - zt_start)*1e3
 let inject_error_pct = 100*(inject_step_mv/100 - 1)
+print z_drift_test_mv test_edge_mv inject_step_mv inject_error_pct
+
+* WAKE
 let idd_w = i(v.xw.vfemeter)
 meas tran idd_final find idd_w at=9.9u
 meas tran idd_in_1pct when idd_w=0.99*idd_final rise=1
-let wake_settle_us = (idd_in_1pct - 100n)*1e6
+let wake_settle_us = (idd_in_1pct - 0.2u)*1e6
 let zw_rel = v(zw) - v(vrefw)
-meas tran zw_at_2u find zw_rel at=2u
-let wake_z_mv = zw_at_2u*1e3
-print lag_diff_ns peak_diff_lsb peak_a_mv charge_gain_a charge_gain_b inject_step_mv inject_error_pct
+meas tran zw_track find zw_rel at=2u
+let wake_z_mv = zw_track*1e3
 print wake_settle_us wake_z_mv
 .endc
 .end

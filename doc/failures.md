@@ -51,7 +51,41 @@ of the swing, and the incremental current gain at VREF + 0.85 V was 0.982. At 0.
 **Z rest current under mismatch.** The copy less the sink current is 0.1 to 0.2 nA without mismatch,
 but 16 mismatch samples of the ac bench at tt spread it from -2.9 to +0.9 uA (sigma 1.2 uA, 40 mV at
 Z), mostly from the 24 um by 0.4 um output PMOS pair and the sinks. The 80 nA budget cannot be held
-by device area at this speed, so this is open and needs a change at channel level.
+by device area at this speed, so the Z output is now nulled in every window while ZRESET is high.
+
+**Held trim gate without a DC path.** The trim gate floats while ZRESET is low, which is the
+state of the ac, noise and loop benches. Their operating points failed gmin and source stepping
+at ss_cold and fell back to a transient operating point, with VREF still charging its 100 nF. A
+0.3 um by 800 um PMOS of about 140 Mohm now ties the gate to a replica of the trim device. It sets
+the held level at DC and leaves less than 1 nA of droop in a window.
+
+**Leak device on NBIAS.** The leak device first returned to NBIAS. Its long channel carried the
+trim gate's swing onto the sink bias and, through the X loop, back to ZOUT, so the null loop held a
+3 MHz limit cycle in TEST windows. An RC filter on that line slowed NBIAS by over a microsecond
+after PD release. The leak device now returns to its own 5 uA replica diode.
+
+**ZOUT in power-down.** With ZOUT floating in PD, or pulled to VREF, dynamic gmin stepping failed
+in decks that hold a powered-down copy beside active ones. ZOUT is pulled to VSS in PD.
+
+**Amplifier swing on the held gate.** With one transmission gate from the null amplifier to the
+trim gate, the amplifier output swung by 1.5 V whenever Z moved, and the gate's off capacitance put
+0.5 mV on the held gate. The inject bench at tt went from 3.0 % to 3.55 %. A second switch now
+parts the amplifier in hold, and the node between the two is parked on the replica.
+
+**Hold switch behind the shifter.** A transmission gate for the hold switch, sized so its channel
+charges cancelled with ideal edges, moved the held gate by 1.4 mV behind the kit shifter. The
+shifter moves ZRESET_HB before ZRESET_H at release, so the park switch closed while the NMOS half
+still conducted. The hold switch is now one 0.5 um PMOS on ZRESET_HB and the park switch a PMOS on
+ZRESET_H, which leaves 0.2 mV at hold with either kind of edge.
+
+**Z capacitance of the link.** The Z link and the null amplifier input add about 50 fF to Z, which
+cost 0.3 % in the inject bench at tt (3.0 % to 3.3 %). The NMOS half of the link is 10 um wide, so
+its charge at closing offsets part of the Rf switch kick at TRACK. The inject bench now reads 2.85
+to 2.88 % at tt, 2.75 % at ss_cold and 2.72 % at ff_hot.
+
+**Null loop margin.** With the loop zero at 10 MHz (7.8 kohm and 2 pF) the null loop crossed at
+25 MHz with 46 degrees at ff_hot. Rz is now 15.6 kohm and the amplifier pair a quarter of the
+width, which gives 60 to 64 degrees.
 
 ## Peakhold
 
