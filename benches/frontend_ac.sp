@@ -1,0 +1,72 @@
+extracted frontend transimpedance at 1 kHz
+.include rig.inc
+.param cd=40p
+
+* FIXTURES
+* The bias cell and the peak detector are simulated from their schematics. Their netlists
+* are written as top levels, so they are wrapped here.
+.subckt bias VDDA VSS IBIAS PD_H PD_HB VBN VBNC VBP VBPC
+.include ../build/netlist/bias.spice
+.ends bias
+.subckt peakhold VDDA VSS VREF IN HOLDC VBN VBNC VBP VBPC PD_H PD_HB ARM_H ARM_HB HOLD_H HOLD_HB
++ HRESET_H HRESET_HB
+.include ../build/netlist/peakhold.spice
+.ends peakhold
+
+* SUPPLY AND BIAS
+vdda vdda 0 {vdd}
+xvref vref_pin vref_src
+vrefmeter vref_pin vref 0
+xib ibias ibias_src
+vpd pd_in 0 0
+rpd pd_in pd_h 1k
+vpdb pdb_in 0 {vdd}
+rpdb pdb_in pd_hb 1k
+xbias vdda 0 ibias pd_h pd_hb vbn vbnc vbp vbpc bias
+
+* CONTROL LINES AT TRACK LEVELS
+vlow low 0 0
+vhigh high 0 {vdd}
+rtest low test_h 1k
+rtestb high test_hb 1k
+rxcl low xclamp_h 1k
+rxclb high xclamp_hb 1k
+rzrs low zreset_h 1k
+rzrsb high zreset_hb 1k
+rrfo low rfopen_h 1k
+rrfob high rfopen_hb 1k
+vinj inj_src 0 {vdd/2+0.5}
+rinj inj_src inj 50
+
+* DUT
+* X and XFB are tied here, as in iceslope_afe.
+xfe vdda 0 vref xin xin vref z inj vbn vbnc vbp vbpc pd_h pd_hb test_h test_hb
++ xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb frontend
+
+* DETECTOR
+cdet xin 0 {cd}
+ileak xin 0 10p
+idet xin 0 dc 0 ac 1
+
+* Z LOAD
+* The peak detector, armed so that HOLDC has a DC level.
+rarm high arm_h 1k
+rarmb low arm_hb 1k
+rhold low hold_h 1k
+rholdb high hold_hb 1k
+rhrs low hreset_h 1k
+rhrsb high hreset_hb 1k
+xpk vdda 0 vref z holdc vbn vbnc vbp vbpc pd_h pd_hb arm_h arm_hb hold_h hold_hb hreset_h hreset_hb peakhold
+
+.control
+op
+let z_rest_na = -i(vrefmeter)*1e9
+print z_rest_na
+
+ac dec 20 100 10meg
+meas ac tz_1k_dbohm find vdb(z) at=1k
+meas ac f3db when vdb(z)=tz_1k_dbohm-3
+let f3db_khz = f3db/1e3
+print f3db_khz
+.endc
+.end
