@@ -29,7 +29,8 @@ rinj inj_src inj 50
 
 * DUT
 xfe vdda 0 vref xin xin vref z inj vbn vbnc vbp vbpc pd_h pd_hb test_h test_hb
-+ xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb frontend
++ xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb trim trim frontend
+xtrim trim z vref trim_hold
 
 * DETECTOR
 cdet xin 0 {cd}
@@ -47,12 +48,6 @@ rhrsb high hreset_hb 1k
 xpk vdda 0 vref z holdc vbn vbnc vbp vbpc pd_h pd_hb arm_h arm_hb hold_h hold_hb hreset_h hreset_hb peakhold
 
 .control
-* Z REST CURRENT
-* Read here as well, so that the mismatch samples of this row give its spread.
-op
-let z_rest_na = -i(vrefmeter)*1e9
-print z_rest_na
-
 * TRANSIMPEDANCE
 ac dec 20 100 10meg
 meas ac tz_1k_dbohm find vdb(z) at=1k

@@ -41,7 +41,8 @@ rinj inj_src inj 50
 * DUT
 * X and XFB are tied here, as in iceslope_afe.
 xfe vdda 0 vref xin xin vref z inj vbn vbnc vbp vbpc pd_h pd_hb test_h test_hb
-+ xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb frontend
++ xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb trim trim frontend
+xtrim trim z vref trim_hold
 
 * DETECTOR
 cdet xin 0 {cd}

@@ -1,4 +1,4 @@
-.subckt frontend VDDA VSS VREF X XFB Y Z INJ VBN VBNC VBP VBPC PD_H PD_HB TEST_H TEST_HB XCLAMP_H XCLAMP_HB ZRESET_H ZRESET_HB RFOPEN_H RFOPEN_HB
+.subckt frontend VDDA VSS VREF X XFB Y Z INJ VBN VBNC VBP VBPC PD_H PD_HB TEST_H TEST_HB XCLAMP_H XCLAMP_HB ZRESET_H ZRESET_HB RFOPEN_H RFOPEN_HB TRIM TRIMFB
 * LOCAL BIAS
 XMPFEED PBIAS VBN VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; one NMOS unit into the local PMOS diode
 XMPDIODE PBIAS PBIAS VDDA VDDA sg13_hv_pmos w=8u l=2u ng=2 ; PMOS unit diode, drives the tail and the small sources
@@ -38,19 +38,19 @@ XCT10 TAIL VSS cap_cmim w=25.77u l=25.77u ; tail capacitor unit
 XMABIAS GAIN PBIAS VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1 ; one finger of a unit, 5 uA
 XMADIODE GAIN GAIN VSS VSS sg13_hv_nmos w=1.25u l=0.45u ng=1 ; current-mode node, 1/gm near 16 kohm
 XMAOFF GAIN PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: driver off
-XMDRIVE GATE GAIN VSS VSS sg13_hv_nmos w=5u l=0.45u ng=4 ; four fingers of XMADIODE, 20 uA
+XMDRIVE GATE GAIN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=8 ; eight fingers of XMADIODE, 40 uA, for a gate pole above 150 MHz
 
 * OUTPUT STAGE
-XMGATE GATE GATE VDDA VDDA sg13_hv_pmos w=12u l=0.4u ng=2 ; half of an output device
+XMGATE GATE GATE VDDA VDDA sg13_hv_pmos w=24u l=0.8u ng=4 ; same as an output device, 40 uA
 XMGOFF GATE PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 ; PD: output devices off
-XMOUTX XSRC GATE VDDA VDDA sg13_hv_pmos w=24u l=0.4u ng=4 ; X output device, 40 uA at rest
-XMOUTZ ZSRC GATE VDDA VDDA sg13_hv_pmos w=24u l=0.4u ng=4 ; Z copy, same as XMOUTX
+XMOUTX XSRC GATE VDDA VDDA sg13_hv_pmos w=24u l=0.8u ng=4 ; X output device, 40 uA at rest, 0.8 um long for a Z copy within 0.7 % sigma
+XMOUTZ ZSRC GATE VDDA VDDA sg13_hv_pmos w=24u l=0.8u ng=4 ; Z copy, same as XMOUTX
 XMCASX X PCASC XSRC VDDA sg13_hv_pmos w=64u l=0.8u ng=8 ; X cascode
 XMCASZ ZOUT PCASC ZSRC VDDA sg13_hv_pmos w=64u l=0.8u ng=8 ; Z cascode, same as XMCASX
 XMSINKX XSINK NBIAS VSS VSS sg13_hv_nmos w=8u l=2u ng=4 ; four units, 40 uA
 XMSINKZ ZSINK NBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=3 ; three units, XMSINKZHALF and XMTRIM make the fourth
 XMSINKZHALF ZSINK NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; half unit
-XMTRIM ZSINK TRIMGATE VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; half unit on the held gate, 5 uA at NBIAS
+XMTRIM ZSINK TRIMFB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; half unit on the held gate, 5 uA at NBIAS
 XMSCASX X VBNC XSINK VSS sg13_hv_nmos w=8u l=2u ng=4 ; sink cascode
 XMSCASZ ZOUT VBNC ZSINK VSS sg13_hv_nmos w=8u l=2u ng=4 ; same as XMSCASX
 
@@ -111,40 +111,44 @@ XMHOLDN INJTOP TEST_HB VREF VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; holds INJTOP at
 XMHOLDP INJTOP TEST_H VREF VDDA sg13_hv_pmos w=2u l=0.4u ng=1 ; hold switch, PMOS half
 
 * CLAMPS
-XMXCLN X XCLAMP_H VREF VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; X clamp
-XMXCLP X XCLAMP_HB VREF VDDA sg13_hv_pmos w=4u l=0.4u ng=1 ; X clamp, PMOS half
+XMXCLN X XCLAMP_H VREF VSS sg13_hv_nmos w=0.5u l=8u ng=1 ; X clamp near 100 kohm, since the conveyor holds X itself and a stiff clamp draws its offset current, which the Z null would take up
+XMXCLP X XCLAMP_HB VREF VDDA sg13_hv_pmos w=0.5u l=8u ng=1 ; X clamp, PMOS half
 XMZRSN Z ZRESET_H VREF VSS sg13_hv_nmos w=4u l=0.45u ng=1 ; Z reset
 XMZRSP Z ZRESET_HB VREF VDDA sg13_hv_pmos w=4u l=0.4u ng=1 ; Z reset, PMOS half
 
 * Z NULL
-* While ZRESET is high, Z is held at VREF and the Z output is parted from it at ZOUT. The null
-* amplifier sets XMTRIM until no current is left at ZOUT, and the gate is held through the window.
+* While ZRESET is high, Z is held at VREF and the Z output is parted from it at
+* ZOUT. The null amplifier sets XMTRIM until no current is left at ZOUT, and TRIM is held through
+* the window. TRIMFB is XMTRIM's gate, tied to TRIM above, so the null loop can be broken in a bench.
+* TRIM has no DC path of its own. A leak to a replica level drifted by up to 8 mV in a window with
+* the mismatch gap across it, so the null runs through IDLE as well and TRIM starts every window
+* from the last null.
 XMZLINKN ZOUT ZRESET_HB Z VSS sg13_hv_nmos w=10u l=0.45u ng=1 ; joins ZOUT to Z while ZRESET is low, wide so its charge at closing offsets part of the Rf switch kick
-XMZLINKP ZOUT ZRESET_H Z VDDA sg13_hv_pmos w=8u l=0.4u ng=1 ; PMOS half
-XMZOFF ZOUT PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: ZOUT to VSS, since at VREF it stalled gmin stepping beside active copies
-XMNULLTAIL NULLTAIL PBIAS VDDA VDDA sg13_hv_pmos w=8u l=2u ng=2 ; one unit, 10 uA
+XMZLINKP ZOUT ZRESET_H Z VDDA sg13_hv_pmos w=24u l=0.4u ng=2 ; PMOS half, alone at the top of the Z range, so wide for a drop under 10 mV
+XMZJOINN ZOUT PD_H Z VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; joins ZOUT to Z in PD, since a floating ZOUT stalled gmin stepping beside active copies
+XMNULLTAIL NULLTAIL PBIAS VDDA VDDA sg13_hv_pmos w=16u l=2u ng=4 ; two units, 20 uA
 XMNULLTAILOFF NULLTAIL PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: pair sources to VSS
-XMNULLIN NULLDIODE ZOUT NULLTAIL NULLTAIL sg13_hv_pmos w=4u l=1u ng=1 ; senses ZOUT, small to keep the null loop crossover near 30 MHz
-XMNULLREF NULLOUT VREF NULLTAIL NULLTAIL sg13_hv_pmos w=4u l=1u ng=1 ; same as XMNULLIN
-XMNULLDIODE NULLDIODE NULLDIODE VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; mirror
+XMNULLIN NULLDIODE ZOUT NULLTAIL NULLTAIL sg13_hv_pmos w=4u l=4u ng=1 ; senses ZOUT, long for a gm that puts the null crossover near 6 MHz with the drawn ZOUT
+XMNULLREF NULLOUT VREF NULLTAIL NULLTAIL sg13_hv_pmos w=4u l=4u ng=1 ; same as XMNULLIN
+XMNULLDIODE NULLDIODE NULLDIODE VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; mirror at the trim device's current density, so NULLOUT balances at the trim level
 XMNULLMIRROR NULLOUT NULLDIODE VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; same as XMNULLDIODE
 XMNULLDIODEOFF NULLDIODE PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: mirror off
-XMNULLOUTOFF NULLOUT PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: trim off
-XMSAMPLE NULLOUT ZRESET_H NULLMID VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; null amplifier onto the trim gate while ZRESET is high
-XMTRIMHOLD NULLMID ZRESET_HB TRIMGATE NULLMID sg13_hv_pmos w=0.5u l=0.4u ng=1 ; hold switch, opens early on the rising ZRESET_HB so XMPARK cannot close first
-XMPARK NULLMID ZRESET_H TRIMREF NULLMID sg13_hv_pmos w=1u l=0.4u ng=1 ; parks the hold switch on TRIMREF, away from the amplifier's swing
-XRZERO TRIMGATE TRIMCAP VSS rppd w=1u l=60u b=0 ; 15.6 kohm, loop zero near 5 MHz
-XCHOLD1 TRIMCAP VSS cap_cmim w=25.77u l=25.77u ; hold capacitor, two 1 pF units
+XMNULLOUTOFF NULLOUT PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: amplifier output off
+XMTRIMHOLD NULLOUT ZRESET_H TRIM VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; null amplifier onto TRIM while ZRESET is high, NMOS for a low resistance at ss_cold
+XMTRIMDUMMY TRIM ZRESET_HB TRIM VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; half-size dummy, takes back the charge XMTRIMHOLD leaves on TRIM
+XRZERO TRIM TRIMCAP VSS rppd w=1u l=120u b=0 ; 31.2 kohm, sets the null loop gain above its zero
+XCHOLD1 TRIMCAP VSS cap_cmim w=25.77u l=25.77u ; hold capacitor, four 1 pF units, zero near 1.3 MHz
 XCHOLD2 TRIMCAP VSS cap_cmim w=25.77u l=25.77u ; hold capacitor unit
-XMLEAK1 TRIMGATE VSS LEAK1 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; about 140 Mohm in eight 100 um sections, gives the held gate a DC level with under 1 nA of droop
-XMLEAK2 LEAK1 VSS LEAK2 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
-XMLEAK3 LEAK2 VSS LEAK3 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
-XMLEAK4 LEAK3 VSS LEAK4 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
-XMLEAK5 LEAK4 VSS LEAK5 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
-XMLEAK6 LEAK5 VSS LEAK6 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
-XMLEAK7 LEAK6 VSS LEAK7 TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
-XMLEAK8 LEAK7 VSS TRIMREF TRIMREF sg13_hv_pmos w=0.3u l=100u ng=1 ; leak section
-XMREFFEED TRIMREF PBIAS VDDA VDDA sg13_hv_pmos w=4u l=2u ng=1 ; 5 uA into the trim replica
-XMREFDIODE TRIMREF TRIMREF VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; replica of XMTRIM, takes the leak device's channel charge that upset NBIAS
+XCHOLD3 TRIMCAP VSS cap_cmim w=25.77u l=25.77u ; hold capacitor unit
+XCHOLD4 TRIMCAP VSS cap_cmim w=25.77u l=25.77u ; hold capacitor unit
+
+
+* WAKE PRESET
+* After PD, TRIM starts from VSS and the null amplifier alone slews the hold too slowly at 3.0 V.
+* While XCLAMP is high, about 16 kohm pulls the hold towards a replica of XMTRIM, which the null
+* overrides with a few uA, and the null finishes alone once XCLAMP falls.
+XMPRESET TRIMCAP XCLAMP_H TRIMREF VSS sg13_hv_nmos w=0.5u l=2u ng=1 ; about 16 kohm while XCLAMP is high
+XMREFFEED TRIMREF PBIAS VDDA VDDA sg13_hv_pmos w=16u l=2u ng=4 ; 20 uA, up within 0.2 us of wake
+XMREFDIODE TRIMREF TRIMREF VSS VSS sg13_hv_nmos w=4u l=2u ng=4 ; four replicas of XMTRIM at its nominal 5 uA
 XMREFOFF TRIMREF PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: replica off
 .ends

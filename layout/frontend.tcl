@@ -1,19 +1,16 @@
 # Z NULL SIZES
-# Width per finger, length and finger count of the Z null devices, which are still being sized.
+# Width per finger, length and finger count of the Z null devices
 set zlinkN     {10 0.45 1}
-set zlinkP     {8 0.4 1}
-set nullTail   {4 2 2}
-set nullPair   {4 1 1}
+set zlinkP     {12 0.4 2}
+set zjoinN     {0.5 0.45 1}
+set nullTail   {4 2 4}
+set nullPair   {4 4 1}
 set nullMirror {2 2 1}
-set sample     {0.5 0.45 1}
-set trimHold   {0.5 0.4 1}
-set park       {1 0.4 1}
-set leak       {0.3 100 1}
-set refFeed    {4 2 1}
-set refDiode   {1 2 1}
-set rZero      {1 60}
+set trimHold   {1 0.45 1}
+set trimDummy  {0.5 0.45 1}
+set rZero      {1 120}
 set cHoldSide  25.77
-set cInjTrim   6.2
+set cInjTrim   6.6
 
 # A frontend.mag in the folder would be read back without its generated subcells.
 load frontend
@@ -56,17 +53,18 @@ proc uniq {items} {
 # channel that it uses. Devices sit in rows above the channels and drop Metal4 stubs onto
 # the tracks.
 
-# High-impedance nodes (X, Z, ZOUT, the trim gate and its chain) have static control or
-# bias lines beside them, and a track stops at its last stub. Full-width tracks in netlist
-# order coupled enough into these nodes to cost 0.6 dB of transimpedance.
+# High-impedance nodes have static bias or power-down lines beside them, and a track stops
+# at its last stub. Full-width tracks in netlist order coupled enough into these nodes to
+# cost 0.6 dB of transimpedance. The clamp, reset and Rf lines switch in every window, so
+# they run together at the top of each channel, clear of the gain, gate and Z null nodes.
 set nets {
-    VSS X VDDA XFB VREF Y PD_H Z PD_HB ZOUT TEST_H TRIMGATE TEST_HB TRIMCAP XCLAMP_H INJMID
-    XCLAMP_HB GAIN ZRESET_H MIRROR ZRESET_HB GATE RFOPEN_H DY RFOPEN_HB DFB VBN NULLMID VBNC
-    LEAK1 VBP LEAK2 VBPC LEAK3 PBIAS LEAK4 NBIAS LEAK5 PCASC LEAK6 PAIRCASC LEAK7 TAIL
-    XSRC ZSRC XSINK ZSINK XCAP RFLOW INJ INJTOP NULLTAIL NULLDIODE NULLOUT TRIMREF
+    VSS X VDDA XFB VREF Y PD_H Z PD_HB ZOUT VBN TRIM VBNC TRIMCAP VBP INJMID VBPC GAIN
+    PBIAS MIRROR NBIAS GATE PCASC DY PAIRCASC DFB TEST_H TRIMFB TEST_HB XSRC ZSRC XSINK ZSINK
+    XCAP RFLOW INJ INJTOP NULLTAIL NULLDIODE NULLOUT TRIMREF TAIL
+    XCLAMP_H XCLAMP_HB ZRESET_H ZRESET_HB RFOPEN_H RFOPEN_HB
 }
 set ports {VDDA VSS VREF X XFB Y Z INJ VBN VBNC VBP VBPC PD_H PD_HB TEST_H TEST_HB
-    XCLAMP_H XCLAMP_HB ZRESET_H ZRESET_HB RFOPEN_H RFOPEN_HB}
+    XCLAMP_H XCLAMP_HB ZRESET_H ZRESET_HB RFOPEN_H RFOPEN_HB TRIM TRIMFB}
 
 set pitch 0.8
 set channelHeight [expr {[llength $nets]*$pitch + 0.6}]
@@ -381,13 +379,13 @@ set x [next [mos XMLOAD n 8 4 10 $x $rowBase VSS \
     {VSS VSS MIRROR VSS GAIN VSS GAIN VSS MIRROR VSS VSS} \
     {VSS MIRROR MIRROR MIRROR MIRROR MIRROR MIRROR MIRROR MIRROR VSS}]]
 set x [next [fet XMADIODE n {1.25 0.45 1} $x $rowBase GAIN GAIN VSS VSS]]
-set x [next [fet XMDRIVE n {1.25 0.45 4} $x $rowBase GATE GAIN VSS VSS]]
+set x [next [fet XMDRIVE n {1.25 0.45 8} $x $rowBase GATE GAIN VSS VSS]]
 
 # X and Z sinks on one diffusion, Z Z X X X X Z, with the half units beside
 set x [next [fet XMSINKZHALF n {1 2 1} $x $rowBase ZSINK NBIAS VSS VSS]]
 set x [next [mos XMSINK n 2 2 7 $x $rowBase VSS \
     {VSS ZSINK VSS XSINK VSS XSINK VSS ZSINK} NBIAS]]
-set x [next [fet XMTRIM n {1 2 1} $x $rowBase ZSINK TRIMGATE VSS VSS]]
+set x [next [fet XMTRIM n {1 2 1} $x $rowBase ZSINK TRIMFB VSS VSS]]
 foreach {name d s} {XMSCASX1 X XSINK XMSCASZ1 ZOUT ZSINK XMSCASZ2 ZOUT ZSINK XMSCASX2 X XSINK} {
     set x [next [fet $name n {2 2 2} $x $rowBase $d VBNC $s VSS]]
 }
@@ -395,7 +393,7 @@ foreach {name d s} {XMSCASX1 X XSINK XMSCASZ1 ZOUT ZSINK XMSCASZ2 ZOUT ZSINK XMS
 set x [next [fet XMRFN n {10 0.45 8} $x $rowBase RFLOW RFOPEN_HB VREF VSS]]
 foreach {name d g s size} {
     XMTESTN INJTOP TEST_H X {2 0.45 1}  XMHOLDN INJTOP TEST_HB VREF {2 0.45 1}
-    XMXCLN X XCLAMP_H VREF {4 0.45 1}  XMZRSN Z ZRESET_H VREF {4 0.45 1}
+    XMXCLN X XCLAMP_H VREF {0.5 8 1}  XMZRSN Z ZRESET_H VREF {4 0.45 1}
 } {
     set x [next [fet $name n $size $x $rowBase $d $g $s VSS]]
 }
@@ -407,7 +405,7 @@ set x $rowLeft
 foreach {name d g size} {
     XMPDIODE PBIAS PBIAS {4 2 2}  XMNFEED NBIAS VBP {4 2 2}  XMCDIODE PCASC PCASC {4 2 1}
     XMKFEED PAIRCASC PBIAS {4 2 2}  XMPOFF PBIAS PD_HB {1 0.45 1}  XMCOFF PCASC PD_HB {1 0.45 1}
-    XMABIAS GAIN PBIAS {4 2 1}  XMGATE GATE GATE {6 0.4 2}  XMGOFF GATE PD_HB {1 0.45 1}
+    XMABIAS GAIN PBIAS {4 2 1}  XMGATE GATE GATE {6 0.8 4}  XMGOFF GATE PD_HB {1 0.45 1}
 } {
     set x [next [fet $name p $size $x $rowBase $d $g VDDA VDDA]]
 }
@@ -430,7 +428,7 @@ set x [next [fet XMCASY p {5 0.5 2} $x $rowBase MIRROR PAIRCASC DY DY]]
 set x [next [fet XMCASFB p {5 0.5 2} $x $rowBase GAIN PAIRCASC DFB DFB]]
 
 # X output and its Z copy, X Z Z X on a common source with end dummies
-set x [next [mos XMOUT p 6 0.4 10 $x $rowBase VDDA \
+set x [next [mos XMOUT p 6 0.8 10 $x $rowBase VDDA \
     {VDDA VDDA XSRC VDDA ZSRC VDDA ZSRC VDDA XSRC VDDA VDDA} \
     {VDDA GATE GATE GATE GATE GATE GATE GATE GATE VDDA}]]
 foreach {name d s} {XMCASX1 X XSRC XMCASZ1 ZOUT ZSRC XMCASZ2 ZOUT ZSRC XMCASX2 X XSRC} {
@@ -440,7 +438,7 @@ foreach {name d s} {XMCASX1 X XSRC XMCASZ1 ZOUT ZSRC XMCASZ2 ZOUT ZSRC XMCASX2 X
 set x [next [fet XMRFP p {10 0.4 8} $x $rowBase RFLOW RFOPEN_H VREF VDDA]]
 foreach {name d g s size} {
     XMTESTP INJTOP TEST_HB X {2 0.4 1}  XMHOLDP INJTOP TEST_H VREF {2 0.4 1}
-    XMXCLP X XCLAMP_HB VREF {4 0.4 1}  XMZRSP Z ZRESET_HB VREF {4 0.4 1}
+    XMXCLP X XCLAMP_HB VREF {0.5 8 1}  XMZRSP Z ZRESET_HB VREF {4 0.4 1}
 } {
     set x [next [fet $name p $size $x $rowBase $d $g $s VDDA]]
 }
@@ -533,32 +531,21 @@ startRow 3 [expr {[rowTop] + 1.0}]
 set x $rowLeft
 set x [next [fet XMZLINKN n $zlinkN $x $rowBase ZOUT ZRESET_HB Z VSS]]
 set x [next [fet XMZLINKP p $zlinkP $x $rowBase ZOUT ZRESET_H Z VDDA]]
+set x [next [fet XMZJOINN n $zjoinN $x $rowBase ZOUT PD_H Z VSS]]
 set x [next [fet XMNULLTAIL p $nullTail $x $rowBase NULLTAIL PBIAS VDDA VDDA]]
 set x [next [fet XMNULLIN p $nullPair $x $rowBase NULLDIODE ZOUT NULLTAIL NULLTAIL]]
 set x [next [fet XMNULLREF p $nullPair $x $rowBase NULLOUT VREF NULLTAIL NULLTAIL]]
 set x [next [fet XMNULLDIODE n $nullMirror $x $rowBase NULLDIODE NULLDIODE VSS VSS]]
 set x [next [fet XMNULLMIRROR n $nullMirror $x $rowBase NULLOUT NULLDIODE VSS VSS]]
-foreach {name d} {XMZOFF ZOUT XMNULLTAILOFF NULLTAIL XMNULLDIODEOFF NULLDIODE
-        XMNULLOUTOFF NULLOUT XMREFOFF TRIMREF} {
+foreach {name d} {XMNULLTAILOFF NULLTAIL XMNULLDIODEOFF NULLDIODE XMNULLOUTOFF NULLOUT XMREFOFF TRIMREF} {
     set x [next [fet $name n {1 0.45 1} $x $rowBase $d PD_H VSS VSS]]
 }
-set x [next [fet XMSAMPLE n $sample $x $rowBase NULLOUT ZRESET_H NULLMID VSS]]
-set x [next [fet XMTRIMHOLD p $trimHold $x $rowBase NULLMID ZRESET_HB TRIMGATE NULLMID]]
-set x [next [fet XMPARK p $park $x $rowBase NULLMID ZRESET_H TRIMREF NULLMID]]
-set x [next [fet XMREFFEED p $refFeed $x $rowBase TRIMREF PBIAS VDDA VDDA]]
-set x [next [fet XMREFDIODE n $refDiode $x $rowBase TRIMREF TRIMREF VSS VSS]]
-set x [next [res XRZERO {*}$rZero $x $rowBase TRIMGATE TRIMCAP VSS]]
-
-# leak sections stacked, each with its stubs shifted clear of those below
-set chain {TRIMGATE LEAK1 LEAK2 LEAK3 LEAK4 LEAK5 LEAK6 LEAK7 TRIMREF}
-set x0 $x
-for {set i 1} {$i <= 8} {incr i} {
-    set stubShift [expr {($i-1)*3.0}]
-    set right [fet XMLEAK$i p $leak $x0 [expr {$rowBase + ($i-1)*6.0}] \
-        [lindex $chain [expr {$i-1}]] VSS [lindex $chain $i] TRIMREF]
-}
-set stubShift 0.0
-set x [next $right]
+set x [next [fet XMTRIMHOLD n $trimHold $x $rowBase NULLOUT ZRESET_H TRIM VSS]]
+set x [next [fet XMTRIMDUMMY n $trimDummy $x $rowBase TRIM ZRESET_HB TRIM VSS]]
+set x [next [res XRZERO {*}$rZero $x $rowBase TRIM TRIMCAP VSS]]
+set x [next [fet XMPRESET n {0.5 2 1} $x $rowBase TRIMCAP XCLAMP_H TRIMREF VSS]]
+set x [next [fet XMREFFEED p {4 2 4} $x $rowBase TRIMREF PBIAS VDDA VDDA]]
+set x [next [fet XMREFDIODE n {1 2 4} $x $rowBase TRIMREF TRIMREF VSS VSS]]
 
 # Cinj trim, its bottom plate on INJ
 set cx0 [expr {$x + 6.0}]
@@ -575,7 +562,7 @@ stub INJ [expr {$cx0+5.5}] $cy0 0
 set hx [expr {$cx0 + 12.0}]
 set hy [expr {$rowBase + 6.0}]
 set bottomOf {H VSS}
-capArray XCHOLDD $hx $hy {HH} [dict create H {XCHOLD1 XCHOLD2}] $cHoldSide
+capArray XCHOLDD $hx $hy {HH HH} [dict create H {XCHOLD1 XCHOLD2 XCHOLD3 XCHOLD4}] $cHoldSide
 set ux [unitX $hx 0]
 topPlate [expr {$ux-1.5}] [expr {$hy-3.5}] [expr {$ux+1.5}] [expr {$hy+3.0}]
 topDown $ux [expr {$hy-2.5}]

@@ -19,7 +19,7 @@ xbias VDDA VSS IBIAS pd_h pd_hb vbn vbnc vbp vbpc bias
 * CHARGE AMPLIFIER
 * Y is the reference itself, and X is tied to the follower input here.
 xfe VDDA VSS VREF XIN XIN VREF z INJ vbn vbnc vbp vbpc pd_h pd_hb test_h test_hb
-+ xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb frontend
++ xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb trim trim frontend
 
 * WILKINSON CONVERTER
 xpk  VDDA VSS VREF z holdc vbn vbnc vbp vbpc pd_h pd_hb arm_h arm_hb hold_h hold_hb hreset_h hreset_hb peakhold

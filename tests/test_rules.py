@@ -154,3 +154,16 @@ def test_top_choice(python, cases):
     result = measure(python, cases / "two_tops.gds", "--top", "NOCELL")
     assert result.returncode != 0
     assert figures(result.stdout) == {}
+
+
+def test_top_from_netlist(python, cases):
+    here = Path(__file__).parent / "cases"
+    result = measure(python, cases / "two_tops.gds", "--netlist", str(here / "netlist_left.spice"))
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == dict.fromkeys(FIGURES, 0)
+
+    for netlist in ("netlist_nocell.spice", "netlist_missing.spice"):
+        result = measure(python, cases / "two_tops.gds", "--netlist", str(here / netlist))
+        assert result.returncode != 0
+        assert figures(result.stdout) == {}
+        assert result.stderr.strip()

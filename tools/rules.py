@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -149,14 +150,41 @@ def check_wide_space(layout, cell, rule, layers, width, run, space):
     return len(notes), notes
 
 
+def netlist_cells(path):
+    if not path.is_file():
+        raise RuleError(f"no such file: {path}")
+    names = re.findall(r"^\s*\.subckt\s+(\S+)", path.read_text(errors="replace"), re.IGNORECASE | re.MULTILINE)
+    if not names:
+        raise RuleError(f"no .subckt in {path}")
+    return names
+
+
+# The extracted netlist names the cell that is signed off, so that cell is measured.
+def top_from_netlist(layout_path, netlist_path):
+    layout = db.Layout()
+    try:
+        layout.read(str(layout_path))
+    except RuntimeError:
+        return None
+    for name in netlist_cells(netlist_path):
+        for cell in layout.each_cell():
+            if cell.name.lower() == name.lower():
+                return cell.name
+    raise RuleError(f"no cell of {netlist_path} is in {layout_path}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="Measure LU.b and the wide-metal spacing rules of SG13G2.")
     parser.add_argument("layout", type=Path)
     parser.add_argument("--top")
+    parser.add_argument("--netlist", type=Path, help="measure the cell that this SPICE netlist defines")
     args = parser.parse_args()
 
     try:
-        layout, cell = load_top(args.layout, args.top)
+        top = args.top
+        if args.netlist and not top:
+            top = top_from_netlist(args.layout, args.netlist)
+        layout, cell = load_top(args.layout, top)
 
         # Measure everything before printing, so a failure leaves no partial counts.
         figures = []

@@ -3,7 +3,7 @@ frontend operating point, gain, lag, Z null and power-down
 
 * Two channels take the detector pulse in a normal window and differ only in Cd, a third sits
 * in power-down, two run TEST windows with and without the INJ step, and one wakes from power-down.
-.subckt channel vdda xin z vref_pin pd_h pd_hb clamp_h clamp_hb zrst_h zrst_hb rfo_h rfo_hb test_h test_hb inj
+.subckt channel vdda xin z vref_pin pd_h pd_hb clamp_h clamp_hb zrst_h zrst_hb rfo_h rfo_hb test_h test_hb inj trim
 xib ibias ibias_src
 xbias vdda_bias 0 ibias pd_h pd_hb vbn vbnc vbp vbpc bias
 vbiasmeter vdda vdda_bias 0
@@ -19,7 +19,7 @@ rrfo rfo_h rfopen_h 1k
 rrfob rfo_hb rfopen_hb 1k
 rinj inj inj_pin 50
 xfe vdda_fe 0 vref xin xin vref z inj_pin vbn vbnc vbp vbpc pd_h pd_hb test_h_in test_hb_in
-+ xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb frontend
++ xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb trim trim frontend
 * Stands in for the peak detector input until cells/peakhold.cir exists.
 xcload z 0 cap_cmim w=11.5u l=11.5u
 ileak xin 0 10p
@@ -67,12 +67,14 @@ vzrsw zrsw 0 pwl(0 {vdd} {tzrs} {vdd} {tzrs+edge} 0)
 vzrswb zrswb 0 pwl(0 0 {tzrs} 0 {tzrs+edge} {vdd})
 
 * CHANNELS
-xa vdda xa za vrefa low high xcl xclb zrs zrsb low high low high inj channel
-xb vdda xb zb vrefb low high xcl xclb zrs zrsb low high low high inj channel
-xp vdda xp zp vrefp high low high low high low low high low high inj channel
-xt vdda xt zt vreft low high xcl xclb tzrs tzrsb trfo trfob high low step channel
-xd vdda xd zd vrefd low high xcl xclb tzrs tzrsb trfo trfob high low inj channel
-xw vdda xw zw vrefw pdw pdwb xclw xclwb zrsw zrswb low high low high inj channel
+xa vdda xa za vrefa low high xcl xclb zrs zrsb low high low high inj trima channel
+xb vdda xb zb vrefb low high xcl xclb zrs zrsb low high low high inj trimb channel
+xp vdda xp zp vrefp high low high low high low low high low high inj trimp channel
+xt vdda xt zt vreft low high xcl xclb tzrs tzrsb trfo trfob high low step trimt channel
+xd vdda xd zd vrefd low high xcl xclb tzrs tzrsb trfo trfob high low inj trimd channel
+xw vdda xw zw vrefw pdw pdwb xclw xclwb zrsw zrswb low high low high inj trimw channel
+xtrima trima za vrefa trim_hold
+xtrimb trimb zb vrefb trim_hold
 cda xa 0 2p
 cdb xb 0 40p
 cdp xp 0 40p
@@ -88,8 +90,8 @@ idca xa 0 dc 0 ac 1
 
 .control
 * REST
-* The channels sit in DONE here, so the Z trim holds the level its leak device gives at DC
-* and the Z rest current is not nulled. The nulled level is taken in the windows below.
+* Channels a and b sit in DONE here, with TRIM from the bench servo. The nulled level is taken in
+* the windows below.
 op
 let idd_ua = i(v.xa.vfemeter)*1e6
 let x_offset_mv = (v(xa) - v(vrefa))*1e3
