@@ -14,7 +14,7 @@ VVP        := build/rtl/iceslope_ctrl.vvp
 .PHONY: all build netlist rtl sch test demo signoff clean
 
 all: build
-build: netlist rtl
+build: netlist rtl layout
 
 # SCHEMATICS
 # The .sch files are typed out from cells/*.cir and committed; `make sch` renews them.
@@ -64,9 +64,9 @@ clean:
 
 # CROSSINGS
 # Run by hand, outside sign-off. Each block's short benches at every crossing, then the
-# channel and inject benches once at Cd 40 pF; doc/crossings.md records the results.
+# channel and inject benches once at Cd 40 pF; tools/crossings_report.py writes doc/crossings.md.
 CROSSING_CORNERS := ss_hot_low,fs_hot_low,ff_hot_low,ff_cold_high,sf_cold_high,sf_cold_shift
-CROSSING_BENCHES := ac noise loop_ccii loop_peak bias_op frontend_op peak_lag rundown_current comparator_delay shifters
+CROSSING_BENCHES := ac noise loop_ccii loop_peak loop_null null_hold null_wake bias_op frontend_op peak_lag rundown_current comparator_delay shifters
 JOBS ?= 3
 .PHONY: crossings
 crossings: build
@@ -82,6 +82,7 @@ crossings: build
 	    --out build/crossings/$$bench > build/crossings/logs/$$bench.log 2>&1; \
 	  tail -n 25 build/crossings/logs/$$bench.log; \
 	done
+	$(PYTHON) tools/crossings_report.py
 
 # LAYOUT
 # Magic starts from an empty folder, since a frontend.mag left from an earlier run is read

@@ -28,13 +28,14 @@ vinj inj_src 0 {vdd/2+0.5}
 rinj inj_src inj 50
 
 * DUT
-* XFB is the gate of the pair, so the loop is broken there: 1 kH keeps the DC path and 1 F
-* carries the AC probe. Both are ideal elements of the probe only.
+* XFB is the gate of the pair, so the loop is broken there: 1 kH keeps the DC path and 1 uF
+* carries the AC probe. Both are ideal elements of the probe only. With 1 F the ac solution of
+* the extracted front end was noisy at tt.
 xfe vdda 0 vref xin xfb vref z inj vbn vbnc vbp vbpc pd_h pd_hb test_h test_hb
 + xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb trim trim frontend
 xtrim trim z vref trim_hold
 lbreak xin xfb 1k
-cbreak xfb probe 1
+cbreak xfb probe 1u
 vprobe probe 0 dc 0 ac 1
 
 * DETECTOR

@@ -27,11 +27,12 @@ rinj inj_src inj 50
 
 * DUT
 * TRIMFB is the trim device's gate, so the loop is broken there: 1 kH keeps the DC path and
-* 1 F carries the AC probe. Both are ideal elements of the probe only.
+* 1 uF carries the AC probe. Both are ideal elements of the probe only. With 1 F the ac solution
+* of the extracted front end was noisy at tt.
 xfe vdda 0 vref xin xin vref z inj vbn vbnc vbp vbpc pd_h pd_hb test_h test_hb
 + xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb trim trimfb frontend
 lbreak trim trimfb 1k
-cbreak trimfb probe 1
+cbreak trimfb probe 1u
 vprobe probe 0 dc 0 ac 1
 
 * DETECTOR

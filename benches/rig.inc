@@ -19,9 +19,10 @@ cdec pin 0 100n
 * TRIM held where the null leaves it
 * The null runs only while ZRESET is high. In decks that sit at TRACK levels from their operating
 * point, this servo sets TRIM at DC so that no Z current is left in Rf, as the null would, and a
-* 1 GH choke parts it from TRIM at every analysis frequency and in a transient. The tanh keeps
-* TRIM between the rails while the operating point is sought.
+* 1e15 H choke parts it from TRIM at every analysis frequency and in a transient. With 1 GH the
+* choke resonated with the 4 pF hold near 2.5 kHz. The tanh keeps TRIM between the rails while
+* the operating point is sought.
 .subckt trim_hold trim z vref
 bservo drive 0 v={vdd/2}*(1+tanh(1e4*(v(z)-v(vref))))
-lchoke drive trim 1e9
+lchoke drive trim 1e15
 .ends trim_hold

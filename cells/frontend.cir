@@ -55,8 +55,8 @@ XMSCASX X VBNC XSINK VSS sg13_hv_nmos w=8u l=2u ng=4 ; sink cascode
 XMSCASZ ZOUT VBNC ZSINK VSS sg13_hv_nmos w=8u l=2u ng=4 ; same as XMSCASX
 
 * X CAPACITOR
-XRX X XCAP VSS rppd w=10u l=4u b=0 ; 110 ohm, the zero with Cx holds the phase margin at Cd 2 pF
-XCX1 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx, eighteen 1 pF units
+XRX X XCAP VSS rppd w=10u l=4u b=0 ; 110 ohm, the zero with Cx lifts the phase near the X loop crossover
+XCX1 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx, 72 units of 1 pF, since the drawn gain and gate nodes put poles near 40 and 100 MHz
 XCX2 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
 XCX3 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
 XCX4 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
@@ -74,6 +74,60 @@ XCX15 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
 XCX16 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
 XCX17 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
 XCX18 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX19 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX20 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX21 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX22 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX23 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX24 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX25 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX26 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX27 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX28 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX29 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX30 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX31 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX32 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX33 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX34 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX35 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX36 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX37 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX38 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX39 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX40 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX41 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX42 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX43 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX44 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX45 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX46 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX47 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX48 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX49 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX50 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX51 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX52 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX53 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX54 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX55 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX56 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX57 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX58 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX59 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX60 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX61 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX62 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX63 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX64 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX65 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX66 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX67 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX68 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX69 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX70 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX71 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
+XCX72 XCAP VSS cap_cmim w=25.77u l=25.77u ; Cx unit
 
 * FEEDBACK NETWORK
 XRF Z RFLOW VSS rppd w=1u l=127.4u b=0 ; Rf, 32.8 kohm
@@ -103,7 +157,7 @@ XCF20 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
 * TEST INJECTION
 XCINJ1 INJMID INJ cap_cmim w=25.77u l=25.77u ; Cinj, two Cf units, bottom plate on the pin
 XCINJ2 INJMID INJ cap_cmim w=25.77u l=25.77u ; Cinj unit
-XCINJTRIM INJMID INJ cap_cmim w=6.6u l=6.6u ; 66 fF, makes up for the Z node capacitance and the conveyor's current gain
+XCINJTRIM INJMID INJ cap_cmim w=10.5u l=10.5u ; 166 fF, makes up for the drawn Z node capacitance, the peak detector lag and the conveyor's current gain
 XRINJ INJMID INJTOP VSS rppd w=1u l=194.4u b=0 ; 50 kohm, slows a tester edge to about 1 mV/ns at Z
 XMTESTN INJTOP TEST_H X VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; TEST switch
 XMTESTP INJTOP TEST_HB X VDDA sg13_hv_pmos w=2u l=0.4u ng=1 ; TEST switch, PMOS half
@@ -130,8 +184,8 @@ XMNULLTAIL NULLTAIL PBIAS VDDA VDDA sg13_hv_pmos w=16u l=2u ng=4 ; two units, 20
 XMNULLTAILOFF NULLTAIL PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: pair sources to VSS
 XMNULLIN NULLDIODE ZOUT NULLTAIL NULLTAIL sg13_hv_pmos w=4u l=4u ng=1 ; senses ZOUT, long for a gm that puts the null crossover near 6 MHz with the drawn ZOUT
 XMNULLREF NULLOUT VREF NULLTAIL NULLTAIL sg13_hv_pmos w=4u l=4u ng=1 ; same as XMNULLIN
-XMNULLDIODE NULLDIODE NULLDIODE VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; mirror at the trim device's current density, so NULLOUT balances at the trim level
-XMNULLMIRROR NULLOUT NULLDIODE VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; same as XMNULLDIODE
+XMNULLDIODE NULLDIODE NULLDIODE VSS VSS sg13_hv_nmos w=3u l=6u ng=1 ; long mirror, since its offset over the pair gm sets the residual through the Z output conductance
+XMNULLMIRROR NULLOUT NULLDIODE VSS VSS sg13_hv_nmos w=3u l=6u ng=1 ; same as XMNULLDIODE
 XMNULLDIODEOFF NULLDIODE PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: mirror off
 XMNULLOUTOFF NULLOUT PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: amplifier output off
 XMTRIMHOLD NULLOUT ZRESET_H TRIM VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; null amplifier onto TRIM while ZRESET is high, NMOS for a low resistance at ss_cold

@@ -101,10 +101,12 @@ it. Rows that are still unmet stand in ``signoff/pending`` with their best figur
      - The Z rest current (copy less sink) cannot be matched to 80 nA by area, so untrimmed
        parts carry offsets of several LSB, and in TEST windows Z drifts on Cf while Rf is open.
      - fails mismatch rows
-     - Measured on the first cut: 1.2 uA sigma over 16 samples at tt (40 mV at Z). A null of
-       the Z current during the Z reset is being designed; until then the case is open.
-     - inject bench over 10 mismatch samples (row inject_error_mismatch, pending); ac bench
-       prints z_rest_na over its 16 samples
+     - Measured on the first cut: 1.2 uA sigma over 16 samples at tt (40 mV at Z). The Z
+       output is now parted from Z while ZRESET is high, and a null amplifier sets a held
+       trim sink until no current is left (see the review of the Z null below).
+     - null_hold and null_wake benches (rows null_residual, null_residual_corners,
+       null_held_window, null_wake_residual); inject bench over 10 mismatch samples (row
+       inject_error_mismatch); channel_range over 8 mismatch samples
    * - S2
      - A fast INJ edge makes the peak detector overshoot, and the overshoot is held.
      - fails a row on a tester
@@ -119,3 +121,98 @@ it. Rows that are still unmet stand in ``signoff/pending`` with their best figur
        clamps active low so that a controller in reset closes them all.
      - controller_cosim bench, TEST window (row test_window_sequence); controller testbench
        in Icarus (make rtl-test); inject bench
+
+Review of the first cut
+-----------------------
+
+The first cut was read after its landing: the cell netlists, the benches, the controller, the
+waveforms of the channel bench at tt, a clean-clone CI run, and the short benches with the
+channel and inject benches at five crossings. Seven cases needed work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - Both loop benches took the phase at crossover without wrapping it, and loop_ccii
+       printed 408.5 degrees at ff, 3.6 V, -20 C, so a loop with no margin could pass.
+     - The phase is wrapped before the margin in both loop benches (benches/phase_margin.inc).
+     - tests/test_phase_margin.py: a two-pole loop of 65.6 degrees reads the same from a phase
+       that starts at 0 and one shifted by 360 degrees; loop benches at every corner and
+       crossing (doc/crossings.md)
+   * - C2
+     - inject_error read 2.998 % at tt and 3.15 % at a crossing, all of it systematic.
+     - A 66 fF unit beside the two 1 pF Cinj units centres the injected charge for the Z
+       loading and the conveyor's current gain.
+     - inject bench on the extracted front end, every corner and crossing ({INJ})
+   * - C3
+     - The Z rest current (S1) moved the empty-window code by 13 LSB sigma, so 1 pC could read
+       zero and 18 pC overflow at ss_cold.
+     - The Z null (S1). The channel_range bench holds the empty, 1.0 pC and 18.0 pC windows.
+     - channel_range over 8 mismatch samples at tt (rows range_zero_code, range_low_charge,
+       range_full_scale, range_windows_ready): {RANGE}
+   * - C4
+     - The rundown current spreads by 1.9 % sigma, mostly from the bias diode, which brings
+       18 pC at ss_cold near OVERFLOW at -3 sigma.
+     - The range was checked with the spread in place. 18 pC lands near code 230 at tt and
+       the over-range margin holds in the mismatch runs, so the reference was not widened.
+     - channel_range over 8 samples at tt in CI, and once at ss_cold outside CI ({RANGE_SS})
+   * - C5
+     - Magic's cap_cmim generator draws at most 30 um a side, so the 36.5 um units would have
+       been drawn a third low.
+     - Every cmim unit of the front end is 25.77 um (1 pF); Cf and Cinj come from one unit.
+     - LVS of the drawn front end in signoff/frontend.toml
+   * - C6
+     - The output noise from 1 to 100 kHz is 216 uV rms, set by the Z current sources, and
+       a user will ask for it.
+     - The figure goes into the datasheet with its contributors (next step).
+     - noise bench; the datasheet is pending
+   * - C7
+     - CI took 27.5 minutes, close to its 30-minute aim before layout, model and flow.
+     - New benches are short; the crossings and the ss_cold mismatch run are make targets
+       or hand runs whose results are recorded.
+     - the CI run of this landing ({CI_TIME})
+
+Review of the Z null
+--------------------
+
+Before the null was designed in full, one reviewer read the specification, the plan and a
+description of the null, and reported only what it could show with a case. Z1 to Z4 are its
+findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - Z1
+     - The 23 Mohm leak that gave the held trim gate a DC level drew it towards the replica in
+       a window. With the mismatch gap across it the residual reached 358 nA by the end of
+       RUNDOWN at ss_cold (+3.6 uA case).
+     - The leak is gone. TRIM has no DC path, the null runs through IDLE as well, and decks
+       that sit at TRACK levels from their operating point set TRIM with a DC servo.
+     - null_hold over 8 mismatch samples at tt and at every corner (rows null_residual,
+       null_residual_corners, null_held_window): {NULL}
+   * - Z2
+     - The wake bench failed at ss_cold (operating point) and ff_hot (timestep too small near
+       2.39 us), and frontend_op aborted in its wake channel.
+     - ZOUT is joined to Z only in PD, the null slews from VSS with a preset to a replica
+       while XCLAMP is high, and the wake bench converges at every corner.
+     - wake bench at every corner ({WAKE}); null_wake (row null_wake_residual: {NWAKE})
+   * - Z3
+     - The null loop margin moved from 48.7 to 56.5 degrees with the trimmed current.
+     - A loop bench of its own breaks the loop at the trim gate (TRIM and TRIMFB are separate
+       ports, tied above the front end); it runs at every corner and over 8 mismatch samples.
+     - loop_null (rows null_phase_margin, null_phase_margin_mismatch): {LOOP}
+   * - Z4
+     - The PMOS half of the Z link dropped 23 mV near the top of the Z range, where the NMOS
+       half is off, for a gain of 0.9898.
+     - The PMOS half is 24 um in two fingers.
+     - frontend_op gain_085 and the channel's INL row ({INL})

@@ -5,12 +5,12 @@ set zlinkP     {12 0.4 2}
 set zjoinN     {0.5 0.45 1}
 set nullTail   {4 2 4}
 set nullPair   {4 4 1}
-set nullMirror {2 2 1}
+set nullMirror {3 6 1}
 set trimHold   {1 0.45 1}
 set trimDummy  {0.5 0.45 1}
 set rZero      {1 120}
 set cHoldSide  25.77
-set cInjTrim   6.6
+set cInjTrim   10.5
 
 # A frontend.mag in the folder would be read back without its generated subcells.
 load frontend
@@ -53,14 +53,15 @@ proc uniq {items} {
 # channel that it uses. Devices sit in rows above the channels and drop Metal4 stubs onto
 # the tracks.
 
-# High-impedance nodes have static bias or power-down lines beside them, and a track stops
-# at its last stub. Full-width tracks in netlist order coupled enough into these nodes to
-# cost 0.6 dB of transimpedance. The clamp, reset and Rf lines switch in every window, so
-# they run together at the top of each channel, clear of the gain, gate and Z null nodes.
+# The high-impedance nodes of the X loop and the Z null have supplies, VREF, Y or static
+# control lines beside them, and a track stops at its last stub. Full-width tracks in netlist
+# order cost 0.6 dB of transimpedance, ZOUT beside VBN closed a second path round the Z null
+# loop through the sinks, and GAIN beside TAIL took 6 degrees from the X loop. The clamp,
+# reset and Rf lines switch in every window and run together at the top of a channel.
 set nets {
-    VSS X VDDA XFB VREF Y PD_H Z PD_HB ZOUT VBN TRIM VBNC TRIMCAP VBP INJMID VBPC GAIN
-    PBIAS MIRROR NBIAS GATE PCASC DY PAIRCASC DFB TEST_H TRIMFB TEST_HB XSRC ZSRC XSINK ZSINK
-    XCAP RFLOW INJ INJTOP NULLTAIL NULLDIODE NULLOUT TRIMREF TAIL
+    VSS X VDDA XFB PD_H Z VREF ZOUT PD_HB TRIM TEST_H TRIMFB TEST_HB TRIMCAP TAIL NULLOUT
+    INJ GAIN Y MIRROR VBN INJMID VBNC GATE VBP DY VBPC DFB PBIAS XSRC NBIAS ZSRC PCASC
+    XSINK PAIRCASC ZSINK XCAP RFLOW INJTOP NULLTAIL NULLDIODE TRIMREF
     XCLAMP_H XCLAMP_HB ZRESET_H ZRESET_HB RFOPEN_H RFOPEN_HB
 }
 set ports {VDDA VSS VREF X XFB Y Z INJ VBN VBNC VBP VBPC PD_H PD_HB TEST_H TEST_HB
@@ -525,6 +526,22 @@ set x [next [res XRF 1 127.4 $x $rowBase Z RFLOW VSS]]
 set x [next [res XRINJ 1 194.4 $x $rowBase INJMID INJTOP VSS]]
 set x [next [res XRX 10 4 $x $rowBase X XCAP VSS]]
 
+# second Cx array, 54 units after the resistors
+set gx [expr {$x + 4.0}]
+set gy [expr {$rowBase + 6.0}]
+set bottomOf {X VSS}
+set cx {}
+for {set i 19} {$i <= 72} {incr i} { lappend cx XCX$i }
+capArray XCB $gx $gy {XXXXXXXXX XXXXXXXXX XXXXXXXXX XXXXXXXXX XXXXXXXXX XXXXXXXXX} [dict create X $cx]
+set ux [unitX $gx 0]
+topPlate [expr {$ux-1.5}] [expr {$gy-3.5}] [expr {$ux+1.5}] [expr {$gy+3.0}]
+topDown $ux [expr {$gy-2.5}]
+stub XCAP $ux [expr {$gy-2.5}] 0
+set ux [unitX $gx 1]
+plate [expr {$ux-1.0}] [expr {$gy-3.5}] [expr {$ux+1.0}] [expr {$gy+2.5}]
+via via4 $ux [expr {$gy-2.5}]
+stub VSS $ux [expr {$gy-2.5}] 0
+
 # ROW 3: Z NULL
 
 startRow 3 [expr {[rowTop] + 1.0}]
@@ -549,14 +566,15 @@ set x [next [fet XMREFDIODE n {1 2 4} $x $rowBase TRIMREF TRIMREF VSS VSS]]
 
 # Cinj trim, its bottom plate on INJ
 set cx0 [expr {$x + 6.0}]
-set cy0 [expr {$rowBase + 12.0}]
+set cy0 [expr {$rowBase + 12.0 + $cInjTrim/2.0 - 3.3}]
 place cap_cmim XCINJTRIM $cx0 $cy0 w $cInjTrim l $cInjTrim
-topPlate [expr {$cx0-1.0}] [expr {$cy0-7.5}] [expr {$cx0+1.0}] [expr {$cy0-2.0}]
-topDown $cx0 [expr {$cy0-6.5}]
-stub INJMID $cx0 [expr {$cy0-6.5}] 0
-plate [expr {$cx0+3.0}] [expr {$cy0-1.0}] [expr {$cx0+6.5}] [expr {$cy0+1.0}]
-via via4 [expr {$cx0+5.5}] $cy0
-stub INJ [expr {$cx0+5.5}] $cy0 0
+set half [expr {$cInjTrim/2.0}]
+topPlate [expr {$cx0-1.0}] [expr {$cy0-$half-4.2}] [expr {$cx0+1.0}] [expr {$cy0-2.0}]
+topDown $cx0 [expr {$cy0-$half-3.2}]
+stub INJMID $cx0 [expr {$cy0-$half-3.2}] 0
+plate [expr {$cx0+$half-0.3}] [expr {$cy0-1.0}] [expr {$cx0+$half+3.2}] [expr {$cy0+1.0}]
+via via4 [expr {$cx0+$half+2.2}] $cy0
+stub INJ [expr {$cx0+$half+2.2}] $cy0 0
 
 # trim hold capacitor
 set hx [expr {$cx0 + 12.0}]
@@ -571,6 +589,7 @@ set ux [unitX $hx 1]
 plate [expr {$ux-1.0}] [expr {$hy-3.5}] [expr {$ux+1.0}] [expr {$hy+2.5}]
 via via4 $ux [expr {$hy-2.5}]
 stub VSS $ux [expr {$hy-2.5}] 0
+
 
 # SPINE AND PORTS
 

@@ -53,39 +53,90 @@ but 16 mismatch samples of the ac bench at tt spread it from -2.9 to +0.9 uA (si
 Z), mostly from the 24 um by 0.4 um output PMOS pair and the sinks. The 80 nA budget cannot be held
 by device area at this speed, so the Z output is now nulled in every window while ZRESET is high.
 
+The Z null went through four designs. The notes below are in the order they were met, and the
+last ones describe the null as it now stands.
+
 **Held trim gate without a DC path.** The trim gate floats while ZRESET is low, which is the
 state of the ac, noise and loop benches. Their operating points failed gmin and source stepping
 at ss_cold and fell back to a transient operating point, with VREF still charging its 100 nF. A
-0.3 um by 800 um PMOS of about 140 Mohm now ties the gate to a replica of the trim device. It sets
-the held level at DC and leaves less than 1 nA of droop in a window.
+0.3 um by 800 um PMOS of about 140 Mohm first tied the gate to a replica of the trim device.
 
 **Leak device on NBIAS.** The leak device first returned to NBIAS. Its long channel carried the
 trim gate's swing onto the sink bias and, through the X loop, back to ZOUT, so the null loop held a
-3 MHz limit cycle in TEST windows. An RC filter on that line slowed NBIAS by over a microsecond
-after PD release. The leak device now returns to its own 5 uA replica diode.
+3 MHz limit cycle in TEST windows. The leak device was moved to its own 5 uA replica diode.
 
 **ZOUT in power-down.** With ZOUT floating in PD, or pulled to VREF, dynamic gmin stepping failed
-in decks that hold a powered-down copy beside active ones. ZOUT is pulled to VSS in PD.
+in decks that hold a powered-down copy beside active ones. ZOUT is now joined to Z (held at VREF)
+by a small NMOS while PD is high.
 
 **Amplifier swing on the held gate.** With one transmission gate from the null amplifier to the
 trim gate, the amplifier output swung by 1.5 V whenever Z moved, and the gate's off capacitance put
-0.5 mV on the held gate. The inject bench at tt went from 3.0 % to 3.55 %. A second switch now
-parts the amplifier in hold, and the node between the two is parked on the replica.
+0.5 mV on the held gate. The inject bench at tt went from 3.0 % to 3.55 %.
 
 **Hold switch behind the shifter.** A transmission gate for the hold switch, sized so its channel
-charges cancelled with ideal edges, moved the held gate by 1.4 mV behind the kit shifter. The
-shifter moves ZRESET_HB before ZRESET_H at release, so the park switch closed while the NMOS half
-still conducted. The hold switch is now one 0.5 um PMOS on ZRESET_HB and the park switch a PMOS on
-ZRESET_H, which leaves 0.2 mV at hold with either kind of edge.
+charges cancelled with ideal edges, moved the held gate by 1.4 mV behind the kit shifter, which
+moves ZRESET_HB before ZRESET_H at release. A single NMOS hold switch with a half-size dummy on
+ZRESET_HB now leaves 0.1 to 0.8 mV at hold.
+
+**Leak droop under mismatch.** The design review found that the 23 Mohm leak to the replica
+drew the held level towards the replica during a window. Mismatch puts the nulled level 55 mV
+(sigma) away from the replica, so the residual grew to 358 nA by the end of RUNDOWN at ss_cold.
+A second held node beside the trim gate (a bootstrap) reduced the leak's voltage, but the leak's
+own 0.24 pF of channel shared charge after every null, and the per-window preset to the replica
+left 20 to 89 nA over 8 mismatch samples at tt. The leak and the bootstrap were removed.
+
+**No leak at all.** TRIM now has no DC path. The null runs through IDLE as well, so TRIM starts
+every window from the last null and only junction leakage moves it (under 0.03 mV in a window).
+The decks that sit at TRACK levels from their operating point (ac, noise, loop_ccii, frontend_ac
+and two channels of frontend_op) set TRIM with a DC servo through a 1 GH choke, as the null would
+leave it. Over 8 mismatch samples at tt the residual fell to 1.6 to 12.9 nA (schematic).
+
+**Z copy gain under mismatch.** With the 0.4 um output pair the Z copy's current gain spread by
+1.76 % sigma over 10 samples, and inject_error_mismatch read 0.21 to 4.10 % with one sample over
+3 %. At 0.8 um the spread is 0.63 % and the samples read 0.004 to 1.67 %. The longer pair moved the
+gate pole from 320 to 120 MHz, so the gate diode now matches an output device and carries 40 uA
+from an eight-finger driver, which puts the pole near 200 MHz and keeps 54.6 degrees or more in
+the X loop.
+
+**Null at wake, stiff join.** A 0.5 um join from ZOUT to Z while XCLAMP was high let ZOUT move by
+only 50 mV with the trim device off, so after PD the null amplifier was barely steered and TRIM
+climbed at 0.5 V/us. The first window after wake read 104 to 488 nA (schematic). A 20 um long join
+brought it to 2 to 17 nA on the schematic.
+
+**Drawn ZOUT capacitance.** The drawn front end puts 274 fF of wiring on ZOUT, and the null loop
+crossover fell from 26 to 33 MHz to 5 to 6 MHz, with 43.6 degrees at ff_hot. A wider pair at 20 uA
+crossed at 14 MHz with 14 to 31 degrees, because Rz and the 140 fF on the trim nodes add a pole
+near 37 MHz. The null now has a 4 pF hold (zero near 1.3 MHz) and a 4 um by 4 um pair at 20 uA,
+which cross at 6.8 to 8.1 MHz with 59.8 to 64.7 degrees on the extracted front end.
+
+**XCLAMP edge into the gain node.** On the drawn front end the null was still moving by 7 mV at
+the end of CLAMP, because the XCLAMP edge kicked ZOUT to the rail. The clamp, reset and Rf lines
+ran beside the gain, mirror and gate nodes in every routing channel, and the 20 um join dumped
+its channel charge onto ZOUT. The switching lines now run together at the top of each channel,
+the join closes only in PD, and the X clamp is a 0.5 um by 8 um pair, so its offset current
+(2.6 uA with a stiff clamp) no longer loads the null in IDLE.
+
+**Null at wake, drawn.** Without the join after wake, the null amplifier alone slewed the 4 pF
+hold at 1.6 V/us at ss_cold, because its tail had 55 mV left at 3.0 V, and the first window read
+2.9 uA. A preset from the hold to a replica of the trim device while XCLAMP is high was tried at
+three strengths on the extracted front end: 75 kohm gave 204 nA at ss_cold, 40 kohm 123 nA and
+16 kohm 36.6 nA (9.7 nA at tt, 7.5 nA at ff_hot). The row null_wake_residual is still missed at
+ss_cold by 6.6 nA, which is 0.2 mV at Z.
 
 **Z capacitance of the link.** The Z link and the null amplifier input add about 50 fF to Z, which
-cost 0.3 % in the inject bench at tt (3.0 % to 3.3 %). The NMOS half of the link is 10 um wide, so
-its charge at closing offsets part of the Rf switch kick at TRACK. The inject bench now reads 2.85
-to 2.88 % at tt, 2.75 % at ss_cold and 2.72 % at ff_hot.
+cost 0.3 % in the inject bench at tt. The NMOS half of the link is 10 um wide, so its charge at
+closing offsets part of the Rf switch kick at TRACK.
 
-**Null loop margin.** With the loop zero at 10 MHz (7.8 kohm and 2 pF) the null loop crossed at
-25 MHz with 46 degrees at ff_hot. Rz is now 15.6 kohm and the amplifier pair a quarter of the
-width, which gives 60 to 64 degrees.
+**Injected charge off centre.** inject_error read 2.998 % at tt and 3.15 % at a crossing, all of it
+systematic (Z node loading and the conveyor's current gain). A 66 fF unit beside the two Cinj units
+centres it, and the inject bench now reads 0.33 to 0.37 % at tt on the extracted front end.
+
+**cmim units too large to draw.** Magic's cap_cmim generator draws at most 30 um a side and only
+warns when asked for more, so the 36.5 um units of the first cut would have come out a third low.
+Cf, Cinj, Cx, the tail capacitor and the hold are now 25.77 um units of 1 pF.
+
+**Null loop in the extracted netlist.** The loop benches of the first Z null passed on the
+schematic only. Every null bench is now run on the extracted front end.
 
 ## Peakhold
 
@@ -110,7 +161,24 @@ mirror ratio of 4 and a 60 um by 1 um mirror output on GATE, the margin at 0.5 u
 A ratio of 3.2 with a wider input pair keeps the lag, and the mirror in eight fingers of 5 um by
 0.7 um puts less capacitance on GATE. The margin is now 51 degrees or more.
 
+**Offset at the pair over mismatch.** The channel mismatch run showed a held offset spread of
+3.2 mV sigma, most of it from the peak detector pair. The pair is now 64 um by 2 um in eight
+fingers. A longer mirror as well cut the loop margin to 42 to 45.8 degrees, so the mirror went back
+to eight fingers of 5 um by 0.7 um, which leaves 52.9 degrees or more.
+
+## Comparator
+
+**Offset over mismatch.** The comparator offset spread by about 1.4 LSB sigma over the channel
+mismatch samples. A 40 um by 2 um pair brought the offset down, but its capacitance slowed the
+decision to 95 ns, then to 58 and 47 ns as the tail and the gain stage grew. The tail is now
+40 uA in four units, the gain device 3 um by 1 um and the sink two units, and the delay is 27 ns at
+tt (26.6 ns at ss_cold, 28.2 ns at ff_hot) against 24 ns before the change.
+
 ## Channel
+
+**Margin read past 360 degrees.** Both loop benches took the phase at crossover as ngspice gave it,
+and at one crossing loop_ccii printed 408.5 degrees. The phase is now wrapped before the margin,
+and a two-pole test deck with its phase shifted by 360 degrees must read the same margin.
 
 **Floating HOLDC at the operating point.** The first channel run stopped in the operating point
 with gmin and source stepping both failing. d_cosim holds every controller output low at the
