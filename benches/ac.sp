@@ -48,6 +48,12 @@ rhrsb high hreset_hb 1k
 xpk vdda 0 vref z holdc vbn vbnc vbp vbpc pd_h pd_hb arm_h arm_hb hold_h hold_hb hreset_h hreset_hb peakhold
 
 .control
+* SERVO AT THE OPERATING POINT
+* Z must sit at VREF, or the servo found no trim and the figures below are void.
+op
+let z_op_mv = (v(z)-v(vref))*1e3
+print z_op_mv
+
 * TRANSIMPEDANCE
 ac dec 20 100 10meg
 meas ac tz_1k_dbohm find vdb(z) at=1k

@@ -54,8 +54,12 @@ btemp celsius 0 v=temper
 
 .control
 * OUTPUT NOISE AT BOTH CD
+* Z must sit at VREF at each operating point, or the servo found no trim.
 alterparam cd=2p
 reset
+op
+let z_op = v(z)-v(vref)
+set z_op2 = "$&z_op"
 noise v(z) idet dec 20 1k 100k
 let total = onoise_total
 set n2 = "$&total"
@@ -78,11 +82,12 @@ let resistance = mag(v(rtop))
 set resistance = "$&resistance"
 
 setplot const
+let z_op_mv = 1e3*abs($z_op2)
 let n2_uv = $n2*1e6
 let n40_uv = $n40*1e6
 let noise_change_pct = 100*abs(n40_uv - n2_uv)/n2_uv
 let rppd_4ktr_ratio = $density^2/(4*1.380649e-23*$kelvin*$resistance)
 let rlone_kohm = $resistance/1e3
-print n2_uv n40_uv noise_change_pct rppd_4ktr_ratio rlone_kohm
+print z_op_mv n2_uv n40_uv noise_change_pct rppd_4ktr_ratio rlone_kohm
 .endc
 .end

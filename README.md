@@ -70,15 +70,18 @@ The whole sign-off took 24 minutes of wall time in that run.
 ## Use
 
 ```
-make test      # netlists the schematics, builds the controller, runs the unit and RTL tests
-make demo      # runs the channel bench at the typical corner and prints its codes
+make test        # netlists the schematics, draws the front end, builds the controller, runs the tests
+make demo        # runs the channel bench at the typical corner and prints its codes
+make crossings   # the short benches, the channel and the inject bench at six crossings (doc/crossings.md)
+make layout-png  # renders doc/frontend_layout.png from the drawn front end
 ```
 
-The sign-off tool `signoff` is needed as well: CI runs `signoff run signoff/iceslope.toml` after
-`make test`, and only a run whose last line reads SIGNOFF PASS is signed off. A run that ends
-SIGNOFF OPEN has failed only on the items listed in `signoff/pending`. The build needs ngspice 45
-with d_cosim and Icarus (ivlng), xschem, Icarus Verilog, Python 3 with pytest, and the IHP SG13G2
-PDK under `PDK_ROOT`.
+The sign-off tool `signoff` is needed as well: CI runs `signoff run` on signoff/frontend.toml and
+signoff/iceslope.toml after `make test`, and only a run whose last line reads SIGNOFF PASS is
+signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in
+`signoff/pending`. The build needs ngspice 45 with d_cosim and Icarus (ivlng), xschem, Magic,
+KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, Python 3 with pytest, and the IHP
+SG13G2 PDK under `PDK_ROOT`.
 
 ## Repository
 
@@ -86,9 +89,14 @@ PDK under `PDK_ROOT`.
 |---|---|
 | `cells/` | device list of each leaf cell, one device a line with the reason for its size |
 | `xschem/` | the leaf cells as xschem schematics, typed out from `cells/` by `tools/sch_from_cir.py` |
+| `layout/frontend.tcl` | the front end drawn with the kit's Magic generators and routed by hand; `layout/extblock.py` adds EXTBlock over the rppd bodies |
 | `spice/iceslope_afe.spice` | the analog front end above the leaf cells, hand-written |
 | `rtl/iceslope_ctrl.sv` | the conversion controller |
 | `benches/` | ngspice benches of the specification's rows, and block benches in `benches/blocks/` |
 | `tools/codes.py` | LSB, INL and conversion count from the codes of the channel bench |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | block ports and sequence, design review, design failures |
+| `tools/rules.py` | LU.b and the wide-metal spacing rules measured on the drawn front end |
+| `tools/crossings.py`, `tools/crossings_report.py` | the crossing configuration and the report written from its logs |
+| `tools/layout_png.py` | renders the drawn front end to a PNG |
+| `tests/` | unit tests, GDS and deck cases in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations, the locked limits and the open items |
+| `doc/` | block ports and sequence, design review, design failures, crossings, layout picture |

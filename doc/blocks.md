@@ -31,7 +31,7 @@ line (`_H`, high at VDDA) and its complement (`_HB`). CMP crosses an lvldn shift
 | PD | every block | power-down: bias lines to the rails, every branch cut |
 | TEST | frontend | INJ capacitor switched onto X |
 | XCLAMP | frontend | X shorted to VREF |
-| ZRESET | frontend | Z shorted to VREF |
+| ZRESET | frontend | Z shorted to VREF, the Z output parted from Z and nulled onto the held TRIM |
 | RFOPEN | frontend | Rf disconnected at its VREF end |
 | HRESET | peakhold | HOLDC shorted to VREF |
 | ARM | peakhold | HOLDC follows Z both ways |
@@ -42,6 +42,10 @@ line (`_H`, high at VDDA) and its complement (`_HB`). CMP crosses an lvldn shift
 The controller drives XCLAMP, ZRESET and HRESET active low (XCLAMP_N, ZRESET_N, HRESET_N at the
 iceslope_afe pins), so every clamp is closed while the controller is in reset or unpowered and no
 analog node floats. The table gives the asserted level (1 = clamp closed).
+
+The Z null runs whenever ZRESET is high, so through IDLE and CLAMP, and TRIM holds its level
+through the window. TRIM and TRIMFB (the trim device's gate) are separate frontend ports, tied in
+iceslope_afe, so that a bench can break the null loop there.
 
 ## Line levels through a window
 
@@ -64,7 +68,7 @@ Cycles of the 50 MHz clock from the synchronised START. A TEST window differs on
 | Cell | Ports, in order |
 |---|---|
 | bias | VDDA VSS IBIAS PD_H PD_HB VBN VBNC VBP VBPC |
-| frontend | VDDA VSS VREF X XFB Y Z INJ VBN VBNC VBP VBPC PD_H PD_HB TEST_H TEST_HB XCLAMP_H XCLAMP_HB ZRESET_H ZRESET_HB RFOPEN_H RFOPEN_HB |
+| frontend | VDDA VSS VREF X XFB Y Z INJ VBN VBNC VBP VBPC PD_H PD_HB TEST_H TEST_HB XCLAMP_H XCLAMP_HB ZRESET_H ZRESET_HB RFOPEN_H RFOPEN_HB TRIM TRIMFB |
 | peakhold | VDDA VSS VREF IN HOLDC VBN VBNC VBP VBPC PD_H PD_HB ARM_H ARM_HB HOLD_H HOLD_HB HRESET_H HRESET_HB |
 | rundown | VDDA VSS VREF OUT VBN VBNC VBP VBPC PD_H PD_HB RUN_H RUN_HB |
 | comparator | VDDA VSS VREF IN OUT VBN VBNC VBP VBPC PD_H PD_HB |

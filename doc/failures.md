@@ -54,7 +54,9 @@ Z), mostly from the 24 um by 0.4 um output PMOS pair and the sinks. The 80 nA bu
 by device area at this speed, so the Z output is now nulled in every window while ZRESET is high.
 
 The Z null went through four designs. The notes below are in the order they were met, and the
-last ones describe the null as it now stands.
+last ones describe the null as it now stands. Their figures come from `signoff sim` runs of the
+null_hold, null_wake, loop_null, loop_ccii, ac and inject benches at the corners named, on the
+schematic until the front end was drawn and on the extracted front end after that.
 
 **Held trim gate without a DC path.** The trim gate floats while ZRESET is low, which is the
 state of the ac, noise and loop benches. Their operating points failed gmin and source stepping
@@ -103,15 +105,15 @@ only 50 mV with the trim device off, so after PD the null amplifier was barely s
 climbed at 0.5 V/us. The first window after wake read 104 to 488 nA (schematic). A 20 um long join
 brought it to 2 to 17 nA on the schematic.
 
-**Drawn ZOUT capacitance.** The drawn front end puts 274 fF of wiring on ZOUT, and the null loop
+**Drawn ZOUT capacitance.** The drawn front end puts 236 fF of wiring on ZOUT, and the null loop
 crossover fell from 26 to 33 MHz to 5 to 6 MHz, with 43.6 degrees at ff_hot. A wider pair at 20 uA
 crossed at 14 MHz with 14 to 31 degrees, because Rz and the 140 fF on the trim nodes add a pole
 near 37 MHz. The null now has a 4 pF hold (zero near 1.3 MHz) and a 4 um by 4 um pair at 20 uA,
-which cross at 6.8 to 8.1 MHz with 59.8 to 64.7 degrees on the extracted front end.
+which cross near 6 MHz.
 
 **XCLAMP edge into the gain node.** On the drawn front end the null was still moving by 7 mV at
 the end of CLAMP, because the XCLAMP edge kicked ZOUT to the rail. The clamp, reset and Rf lines
-ran beside the gain, mirror and gate nodes in every routing channel, and the 20 um join dumped
+ran beside the gain, mirror and gate nodes in the routing channels, and a 20 um long join dumped
 its channel charge onto ZOUT. The switching lines now run together at the top of each channel,
 the join closes only in PD, and the X clamp is a 0.5 um by 8 um pair, so its offset current
 (2.6 uA with a stiff clamp) no longer loads the null in IDLE.
@@ -120,8 +122,54 @@ the join closes only in PD, and the X clamp is a 0.5 um by 8 um pair, so its off
 hold at 1.6 V/us at ss_cold, because its tail had 55 mV left at 3.0 V, and the first window read
 2.9 uA. A preset from the hold to a replica of the trim device while XCLAMP is high was tried at
 three strengths on the extracted front end: 75 kohm gave 204 nA at ss_cold, 40 kohm 123 nA and
-16 kohm 36.6 nA (9.7 nA at tt, 7.5 nA at ff_hot). The row null_wake_residual is still missed at
-ss_cold by 6.6 nA, which is 0.2 mV at Z.
+16 kohm 36.6 nA. With the larger Cx and the long null mirror below, the 16 kohm preset leaves
+51.9 nA at ss_cold (1.0 nA at tt, 4.6 nA at ff_hot), so null_wake_residual stays open. The replica
+sits 16 mV above the nulled level at ss_cold, and the hold capacitor, which the null reaches only
+through Rz, is still 3.5 mV short when ZRESET falls, so the held gate follows it down after the
+hold. The wake bench on the extracted front end reads 239 against a settled 237 at ss_cold
+(wake_code_error 2 LSB, open) and 0 LSB at tt and ff_hot. Two more tries, on null_wake only,
+made it worse: the X clamp opened 0.2 us earlier (242 nA, less preset time) and a replica at
+4 uA a unit (84 nA).
+
+**X loop on the drawn front end.** The first extracted run read 23.3 to 44.3 degrees in
+loop_ccii. The wiring adds about 200 fF to each of the gain, gate, mirror and pair drain nodes,
+and the gain node alone then sits near 40 MHz. A larger Rx zero raised the crossover and lost
+margin (33 degrees at 220 ohm). Cx is now 72 pF in 1 pF units, which gives 54.3 to 78.3 degrees.
+
+**Second path round the null loop.** With Cx at 54 pF the null loop read -3.6 to 31 degrees on
+the extracted netlist. ZOUT ran beside VBN, and 54 fF between them closed a path through the
+sinks and the X loop. Removing only that capacitance in the extracted netlist restored 51.9
+degrees, so ZOUT now runs beside VREF and PD_HB.
+
+**Null residual over mismatch, drawn.** Once the null settled, the residual followed the null
+amplifier offset through the Z output conductance (about 1.7 uS), and a 34 mV offset in one
+sample left 56 nA. A 2 um by 8 um mirror gave 2.7 to 23.8 nA but only 44.3 degrees at ss_cold; a
+6 pF hold with that mirror settled too slowly in CLAMP (up to 61.4 nA). A 3 um by 6 um mirror with
+the 4 pF hold gives 47.7 to 51.3 degrees and 2.1 to 41.0 nA over 8 samples, one of them over
+30 nA, so null_residual stays open.
+
+**Amplifier swing in the window.** With ZRESET low the null amplifier still saw ZOUT (joined to
+Z), so its output followed every Z excursion to a rail, and 10 fF of wiring from NULLOUT onto
+TRIM and the hold pushed the held level with it. In the ac bench this acted as a load on Z: the
+3 um by 6 um mirror read 87.8 dB at tt against 88.3 dB. The pair tail is now pulled to VSS while
+ZRESET is low, by an NMOS on an inverter of ZRESET_H, so the amplifier stops only after the hold
+switch has opened. A direct ZRESET_HB gate stopped it first, because the shifter moves ZRESET_HB
+ahead of ZRESET_H. The ac bench reads 89.5 to 91.1 dB again, but NULLOUT still steps as the
+amplifier stops, and the held TRIM moves by about 2 mV: null_hold reads 13.3 nA at tt and 49.1 nA
+at ff_hot, and 20.1 to 67.5 nA over the 8 samples, so the three null residual rows stay open.
+
+**Loop probes on the extracted netlist.** With the 1 F probe capacitor of the loop benches, the ac
+solution of the extracted front end was noisy at tt (a loop gain that jumped by 10 dB between
+points). The probe capacitor is now 1 uF in both loop benches.
+
+**Servo operating point at the crossings.** At tt and -20 C, and at several crossings, the ac
+bench's operating point with the trim servo failed gmin and source stepping, and ngspice ran the
+ac analysis from the unconverged point: the extracted front end read 82.2 dB at tt and -20 C
+against 90.1 dB with TRIM held by a source. The three corners of the specification converge. The
+crossing figures of the ac bench are void, and doc/crossings.md says so.
+
+**Servo resonance.** The 1 GH choke of the bench's trim servo resonated with the 4 pF hold near
+2.5 kHz, and the ac bench read its -3 dB point at 152 Hz. The choke is now 1e15 H.
 
 **Z capacitance of the link.** The Z link and the null amplifier input add about 50 fF to Z, which
 cost 0.3 % in the inject bench at tt. The NMOS half of the link is 10 um wide, so its charge at
@@ -129,7 +177,8 @@ closing offsets part of the Rf switch kick at TRACK.
 
 **Injected charge off centre.** inject_error read 2.998 % at tt and 3.15 % at a crossing, all of it
 systematic (Z node loading and the conveyor's current gain). A 66 fF unit beside the two Cinj units
-centres it, and the inject bench now reads 0.33 to 0.37 % at tt on the extracted front end.
+centred it on the schematic, but the drawn Z node (428 fF of wiring) took the extracted front end
+to 4.3 to 5.4 %. The unit is now 166 fF.
 
 **cmim units too large to draw.** Magic's cap_cmim generator draws at most 30 um a side and only
 warns when asked for more, so the 36.5 um units of the first cut would have come out a third low.
