@@ -182,13 +182,10 @@ XMZLINKP ZOUT ZRESET_H Z VDDA sg13_hv_pmos w=24u l=0.4u ng=2 ; PMOS half, alone 
 XMZJOINN ZOUT PD_H Z VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; joins ZOUT to Z in PD, since a floating ZOUT stalled gmin stepping beside active copies
 XMNULLTAIL NULLTAIL PBIAS VDDA VDDA sg13_hv_pmos w=16u l=2u ng=4 ; two units, 20 uA
 XMNULLTAILOFF NULLTAIL PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: pair sources to VSS
-XMNULLTAILHOLD NULLTAIL NULLKILL VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; pair sources to VSS while ZRESET is low, so the amplifier output cannot follow Z onto the held TRIM
-XMKILLP NULLKILL ZRESET_H VDDA VDDA sg13_hv_pmos w=1u l=0.4u ng=1 ; inverter from ZRESET_H, so the amplifier stops only after the hold switch has opened
-XMKILLN NULLKILL ZRESET_H VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; inverter, NMOS half
 XMNULLIN NULLDIODE ZOUT NULLTAIL NULLTAIL sg13_hv_pmos w=4u l=4u ng=1 ; senses ZOUT, long for a gm that puts the null crossover near 6 MHz with the drawn ZOUT
 XMNULLREF NULLOUT VREF NULLTAIL NULLTAIL sg13_hv_pmos w=4u l=4u ng=1 ; same as XMNULLIN
-XMNULLDIODE NULLDIODE NULLDIODE VSS VSS sg13_hv_nmos w=3u l=6u ng=1 ; long mirror, since its offset over the pair gm sets the residual through the Z output conductance
-XMNULLMIRROR NULLOUT NULLDIODE VSS VSS sg13_hv_nmos w=3u l=6u ng=1 ; same as XMNULLDIODE
+XMNULLDIODE NULLDIODE NULLDIODE VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; mirror at the trim device's current density, so NULLOUT balances at the trim level
+XMNULLMIRROR NULLOUT NULLDIODE VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; same as XMNULLDIODE
 XMNULLDIODEOFF NULLDIODE PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: mirror off
 XMNULLOUTOFF NULLOUT PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: amplifier output off
 XMTRIMHOLD NULLOUT ZRESET_H TRIM VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; null amplifier onto TRIM while ZRESET is high, NMOS for a low resistance at ss_cold

@@ -160,7 +160,7 @@ channel and inject benches at five crossings. Seven cases needed work.
        18 pC at ss_cold near OVERFLOW at -3 sigma.
      - The range was checked with the spread in place. 18 pC lands near code 230 at tt and
        the over-range margin holds in the mismatch runs, so the reference was not widened.
-     - channel_range over 8 samples at tt in CI, and once at ss_cold outside CI ({RANGE_SS})
+     - channel_range over 8 samples at tt in CI, and once at ss_cold outside CI (empty window 4 to 6, 1 pC 17 to 19, 18 pC 230 to 243 and no OVERFLOW over 8 samples at ss_cold, from signoff sim channel_range on the extracted front end of commit d149655, before the null amplifier shut-off was added)
    * - C5
      - Magic's cap_cmim generator draws at most 30 um a side, so the 36.5 um units would have
        been drawn a third low.

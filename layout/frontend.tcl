@@ -5,7 +5,7 @@ set zlinkP     {12 0.4 2}
 set zjoinN     {0.5 0.45 1}
 set nullTail   {4 2 4}
 set nullPair   {4 4 1}
-set nullMirror {3 6 1}
+set nullMirror {2 2 1}
 set trimHold   {1 0.45 1}
 set trimDummy  {0.5 0.45 1}
 set rZero      {1 120}
@@ -62,7 +62,7 @@ set nets {
     VSS X VDDA XFB PD_H Z VREF ZOUT PD_HB TRIM TEST_H TRIMFB TEST_HB TRIMCAP TAIL NULLOUT
     INJ GAIN Y MIRROR VBN INJMID VBNC GATE VBP DY VBPC DFB PBIAS XSRC NBIAS ZSRC PCASC
     XSINK PAIRCASC ZSINK XCAP RFLOW INJTOP NULLTAIL NULLDIODE TRIMREF
-    XCLAMP_H XCLAMP_HB ZRESET_H ZRESET_HB RFOPEN_H RFOPEN_HB NULLKILL
+    XCLAMP_H XCLAMP_HB ZRESET_H ZRESET_HB RFOPEN_H RFOPEN_HB
 }
 set ports {VDDA VSS VREF X XFB Y Z INJ VBN VBNC VBP VBPC PD_H PD_HB TEST_H TEST_HB
     XCLAMP_H XCLAMP_HB ZRESET_H ZRESET_HB RFOPEN_H RFOPEN_HB TRIM TRIMFB}
@@ -557,9 +557,6 @@ set x [next [fet XMNULLMIRROR n $nullMirror $x $rowBase NULLOUT NULLDIODE VSS VS
 foreach {name d} {XMNULLTAILOFF NULLTAIL XMNULLDIODEOFF NULLDIODE XMNULLOUTOFF NULLOUT XMREFOFF TRIMREF} {
     set x [next [fet $name n {1 0.45 1} $x $rowBase $d PD_H VSS VSS]]
 }
-set x [next [fet XMNULLTAILHOLD n {1 0.45 1} $x $rowBase NULLTAIL NULLKILL VSS VSS]]
-set x [next [fet XMKILLP p {1 0.4 1} $x $rowBase NULLKILL ZRESET_H VDDA VDDA]]
-set x [next [fet XMKILLN n {0.5 0.45 1} $x $rowBase NULLKILL ZRESET_H VSS VSS]]
 set x [next [fet XMTRIMHOLD n $trimHold $x $rowBase NULLOUT ZRESET_H TRIM VSS]]
 set x [next [fet XMTRIMDUMMY n $trimDummy $x $rowBase TRIM ZRESET_HB TRIM VSS]]
 set x [next [res XRZERO {*}$rZero $x $rowBase TRIM TRIMCAP VSS]]

@@ -144,19 +144,20 @@ degrees, so ZOUT now runs beside VREF and PD_HB.
 **Null residual over mismatch, drawn.** Once the null settled, the residual followed the null
 amplifier offset through the Z output conductance (about 1.7 uS), and a 34 mV offset in one
 sample left 56 nA. A 2 um by 8 um mirror gave 2.7 to 23.8 nA but only 44.3 degrees at ss_cold; a
-6 pF hold with that mirror settled too slowly in CLAMP (up to 61.4 nA). A 3 um by 6 um mirror with
-the 4 pF hold gives 47.7 to 51.3 degrees and 2.1 to 41.0 nA over 8 samples, one of them over
-30 nA, so null_residual stays open.
+6 pF hold with that mirror settled too slowly in CLAMP (up to 61.4 nA); a 3 um by 6 um mirror gave
+47.7 to 51.3 degrees and 2.1 to 41.0 nA but loaded Z in the window (next note). The 2 um by 2 um
+mirror stays, with 56 degrees and 5.5 to 56.2 nA over 8 samples, so null_residual stays open.
 
-**Amplifier swing in the window.** With ZRESET low the null amplifier still saw ZOUT (joined to
-Z), so its output followed every Z excursion to a rail, and 10 fF of wiring from NULLOUT onto
-TRIM and the hold pushed the held level with it. In the ac bench this acted as a load on Z: the
-3 um by 6 um mirror read 87.8 dB at tt against 88.3 dB. The pair tail is now pulled to VSS while
-ZRESET is low, by an NMOS on an inverter of ZRESET_H, so the amplifier stops only after the hold
-switch has opened. A direct ZRESET_HB gate stopped it first, because the shifter moves ZRESET_HB
-ahead of ZRESET_H. The ac bench reads 89.5 to 91.1 dB again, but NULLOUT still steps as the
-amplifier stops, and the held TRIM moves by about 2 mV: null_hold reads 13.3 nA at tt and 49.1 nA
-at ff_hot, and 20.1 to 67.5 nA over the 8 samples, so the three null residual rows stay open.
+**Amplifier swing in the window.** With ZRESET low the null amplifier still sees ZOUT (joined to
+Z), so its output follows every Z excursion, and 10 fF of wiring from NULLOUT onto TRIM and the
+hold pushes the held level with it. With a 3 um by 6 um mirror this loaded Z enough that the ac
+bench read 87.8 dB at tt against 88.3 dB. Stopping the amplifier while ZRESET is low (its tail
+pulled to VSS through an inverter of ZRESET_H, so after the hold switch opens) restored 89.5 to
+91.1 dB, but the amplifier output stepped as it stopped and moved the held TRIM by about 2 mV,
+and inject_error rose to 2.3 % at tt, 4.1 % at ff_hot and 3.5 % in one mismatch sample, since
+a TEST window integrates that current on Cf with Rf open. The shut-off was removed and the mirror
+is 2 um by 2 um again, which reads 88.9 to 90.1 dB. Separating NULLOUT from TRIM in the layout is
+the open fix.
 
 **Loop probes on the extracted netlist.** With the 1 F probe capacitor of the loop benches, the ac
 solution of the extracted front end was noisy at tt (a loop gain that jumped by 10 dB between
