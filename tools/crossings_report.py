@@ -30,25 +30,31 @@ shortened by `signoff sim`; the run folders hold the rest.
 """
 
 
-def main(logs="build/crossings/logs", out="doc/crossings.md"):
+def main(logs="build/crossings/logs", out="doc/crossings.md", note=""):
     logs = Path(logs)
     if not logs.is_dir():
         sys.exit(f"{logs}: no crossing logs, run make crossings first")
     stamp = datetime.fromtimestamp(max(p.stat().st_mtime for p in logs.glob("*.log")), timezone.utc)
     parts = [INTRO.format(date=stamp.strftime("%Y-%m-%d"))]
+    if note:
+        parts.append(note + "\n")
     for bench in BENCHES:
         log = logs / f"{bench}.log"
         if not log.is_file():
-            sys.exit(f"{log}: missing")
+            parts.append(f"\n## {bench}\n\nNot run: the crossing run ended before this bench.")
+            continue
         figures, rows = [], []
         for line in log.read_text().splitlines():
             if re.match(rf"^{bench} \S+( \S+=\S+)?:", line):
                 figures.append(line)
             elif line.startswith("row "):
                 rows.append(line)
-        if not figures:
-            sys.exit(f"{log}: no figures")
+        when = datetime.fromtimestamp(log.stat().st_mtime, timezone.utc).strftime("%H:%M UTC")
         parts.append(f"\n## {bench}\n")
+        if not figures:
+            parts.append(f"No figures: the run, last written at {when}, was stopped before it ended.")
+            continue
+        parts.append(f"Log last written at {when}.\n")
         parts += [f"- `{line}`" for line in figures]
         if rows:
             parts.append("")
