@@ -21,51 +21,43 @@ PD TEST XCLAMP_N ZRESET_N HRESET_N RFOPEN ARM HOLD RUNDOWN <--lvlup-- [ iceslope
 
 ## Results
 
-The figures below come from `signoff run signoff/iceslope.toml`, run by `.ci/run` on a clean
-clone of this landing. Every figure is from the transistor schematics with estimated wire loads
-(no layout is drawn yet), at the three corners of the specification: tt (3.3 V, 27 C), ss_cold
-(3.0 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives). Open items stand in
-`signoff/pending`.
+The figures below come from `.ci/run` on a clean clone of commit 60e5356 (2026-12-24, 40 minutes
+of wall time). The front end is its drawn layout with extracted capacitance (parasitics "c"), and
+the other cells are their schematics, at the three corners of the specification: tt (3.3 V, 27 C),
+ss_cold (3.0 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives). Where two figures
+stand they are Cd 2 / 40 pF. signoff/frontend.toml ended SIGNOFF PASS (DRC, LVS, the rule script
+and the transimpedance of the front end alone); signoff/iceslope.toml ended SIGNOFF FAIL on the
+three injection rows, and the rows in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Transimpedance at 1 kHz (dBohm) | 88.3 to 92.3 | 90.34 | 91.10 | 89.53 | met |
-| Transimpedance, 16 mismatch samples (dBohm) | 88.3 to 92.3 | 89.84 to 90.63 | | | met |
-| Output noise change, Cd 2 to 40 pF (%) | at most 10 (stretch 5) | 0.018 | 0.017 | 0.018 | met |
-| X follower phase margin, Cd 2 / 40 pF (deg) | at least 45 | 67.2 / 66.1 | 73.7 / 70.1 | 60.3 / 62.4 | met |
-| LSB from six conversions, Cd 2 / 40 pF (fC) | 74.2 to 82.0 at tt | 80.24 / 80.51 | 76.87 | 85.0 | met |
+| Transimpedance at 1 kHz (dBohm) | 88.3 to 92.3 | 89.5 | 90.1 | 88.9 | met |
+| Transimpedance, 16 mismatch samples (dBohm) | 88.3 to 92.3 | 89.2 to 90.3 | | | met |
+| Output noise change, Cd 2 to 40 pF (%) | at most 10 (stretch 5) | 0.034 | 0.034 | 0.036 | met |
+| X follower phase margin (deg) | at least 45 | 68.5 / 60.9 | 78.3 / 68.4 | 58.7 / 54.3 | met |
+| LSB from six conversions (fC) | 74.2 to 82.0 at tt | 81.0 | | | met |
 | Conversions ending in range and rising | 6 | 6 | 6 | 6 | met |
-| INL over six charges (LSB) | at most 1.5 | 0.45 | 0.45 | 0.00 | met |
+| INL over six charges (LSB) | at most 1.5 | 0.00 | 0.45 | 0.48 / 0.45 | met |
 | Full-scale code shift, Cd 2 to 40 pF (LSB) | at most 2 | 0 | 0 | 0 | met |
-| Peak detector phase margin (deg) | at least 45 | 52.0 | 52.3 | 53.2 | met |
-| Test injection error, Cd 2 and 40 pF (%) | at most 3 | 3.00 | 2.78 | 2.90 | met |
-| Test injection error, 10 mismatch samples (%) | at most 3 | 0.18 to 39.8 | | | missed, pending |
-| Wake code error (LSB) | at most 1 | 0 | 0 | 0 | met |
-| Wake ready time (us) | at most 10 | 8.09 | 8.29 | 7.81 | met |
-| Power-down current (uA) | at most 1 at ff_hot | 0.0018 | 0.0001 | 0.055 | met |
-| Active VDDA current (mA) | at most 0.6 at tt | 0.385 | 0.380 | 0.389 | met |
+| Peak detector phase margin (deg) | at least 45 | 54.4 | 56.7 | 52.9 | met |
+| Test injection error (%) | at most 3 | 3.08 / 2.91 | 2.35 / 2.17 | 3.56 / 3.42 | missed, centring changed after the run |
+| Test injection error, 10 mismatch samples (%) | at most 3 | 2.24 to 3.79 | | | missed, as above |
+| Wake code error (LSB) | at most 1 | 0 | 2 | 0 | missed at ss_cold, pending |
+| Wake ready time (us) | at most 10 | 8.05 | 8.29 | 7.79 | met |
+| Power-down current (uA) | at most 1 at ff_hot | 0.0024 | 0.0014 | 0.054 | met |
+| Active VDDA current (mA) | at most 0.6 at tt | 0.463 | 0.453 | 0.471 | met |
+| Rundown current against a tenth of IBIAS (%) | -3 to 3 | 0.34 | 0.64 | 0.33 | met |
+| Z null phase margin (deg) | at least 45 | 56.1 | 56.4 | 56.5 | met |
+| Z null phase margin, 8 mismatch samples (deg) | at least 45 | 55.3 to 57.1 | | | met |
+| Z residual at TRACK and HOLD (nA) | at most 30 | 1.5 | 12.2 | 2.7 | met |
+| Z residual, 8 mismatch samples (nA) | at most 30 | 5.5 to 56.2 | | | missed, pending |
+| Z residual, first window after wake (nA) | at most 30 | 4.2 | 55.7 | 2.7 | missed at ss_cold, pending |
+| Channel range, 8 mismatch samples: empty / 1 pC / 18 pC | 0 to 6 / above 0 / no OVERFLOW | 4 to 5 / 12 to 13 LSB above / none | | | met |
 | Model agreement, controller bench, reset test, flow | | | | | not built yet, pending |
 
-Codes at tt for 1.0, 4.4, 7.8, 11.2, 14.6 and 18.0 pC are 17, 59, 102, 144, 186 and 228 (Cd 40 pF),
-and the empty window reads 4 (the 3 LSB pedestal and offsets). At ss_cold 18 pC reads 239, below the
-255 where OVERFLOW begins.
-
-## Bench run times
-
-One ngspice run is one thread. The times are ngspice's analysis times at tt from a whole
-`signoff run` on this machine with six runs sharing eight cores, so an idle machine is faster.
-
-| Bench | Runs in a sign-off | Time of one run at tt |
-|---|---|---|
-| ac, noise, loop_ccii, loop_peak | 6, 3, 6, 3 (ac: and 16 mismatch samples) | under 1 s |
-| channel | 6 | 373 s |
-| cdshift | 3 | 142 s |
-| inject | 6, and 10 mismatch samples | 114 s |
-| wake | 3 | 275 s |
-| power | 3 | 71 s |
-| controller_cosim | 1 | 38 s |
-
-The whole sign-off took 24 minutes of wall time in that run.
+After that run the Cinj centring unit went from 166 to 224 fF (commit e9e009e), because the larger
+Cx and the rerouted tracks had taken 3 % of the injected charge. That change was checked with the
+inject bench only, not with a whole CI run.
 
 ## Use
 
