@@ -148,7 +148,7 @@ channel and inject benches at five crossings. Seven cases needed work.
      - inject_error read 2.998 % at tt and 3.15 % at a crossing, all of it systematic.
      - A 66 fF unit beside the two 1 pF Cinj units centres the injected charge for the Z
        loading and the conveyor's current gain.
-     - inject bench on the extracted front end, every corner and crossing (CI run of 60e5356: 2.17 to 3.56 % at the corners and 2.24 to 3.79 % over 10 samples, missed; the centring unit was enlarged after that run)
+     - inject bench on the extracted front end, every corner and crossing (CI run of 60e5356: 2.17 to 3.56 % at the corners and 2.24 to 3.79 % over 10 samples, missed; with the 224 fF unit of e9e009e the inject bench alone reads 0.29 to 0.96 % and 0.20 to 1.09 % over the samples)
    * - C3
      - The Z rest current (S1) moved the empty-window code by 13 LSB sigma, so 1 pC could read
        zero and 18 pC overflow at ss_cold.

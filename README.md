@@ -57,7 +57,9 @@ three injection rows, and the rows in `signoff/pending`.
 
 After that run the Cinj centring unit went from 166 to 224 fF (commit e9e009e), because the larger
 Cx and the rerouted tracks had taken 3 % of the injected charge. That change was checked with the
-inject bench only, not with a whole CI run.
+inject bench only (`signoff sim signoff/iceslope.toml inject` on e9e009e, extracted front end):
+0.29 to 0.96 % at the corners and 0.20 to 1.09 % over the 10 mismatch samples. No whole CI run
+has been made of it.
 
 ## Use
 

@@ -181,7 +181,8 @@ systematic (Z node loading and the conveyor's current gain). A 66 fF unit beside
 centred it on the schematic, but the drawn Z node (428 fF of wiring) took the extracted front end
 to 4.3 to 5.4 %. A 166 fF unit read 0.02 to 0.60 %, until the 72 pF Cx and the rerouted tracks
 took 3 % of the injected charge again (2.2 to 3.6 % in the CI run of commit 60e5356, 3.79 % in one
-mismatch sample). The unit is now 224 fF.
+mismatch sample). The unit is now 224 fF, and the inject bench reads 0.29 to 0.96 % at the
+corners and 0.20 to 1.09 % over the 10 samples.
 
 **cmim units too large to draw.** Magic's cap_cmim generator draws at most 30 um a side and only
 warns when asked for more, so the 36.5 um units of the first cut would have come out a third low.
