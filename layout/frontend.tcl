@@ -331,6 +331,18 @@ proc capArray {prefix x0 y0 roles names {side 25.77}} {
     }
 }
 
+# top plates onto NET below unit 0 of an array, bottom plates onto VSS below unit 1
+proc capTaps {x0 y0 net} {
+    set ux [unitX $x0 0]
+    topPlate [expr {$ux-1.5}] [expr {$y0-3.5}] [expr {$ux+1.5}] [expr {$y0+3.0}]
+    topDown $ux [expr {$y0-2.5}]
+    stub $net $ux [expr {$y0-2.5}] 0
+    set ux [unitX $x0 1]
+    plate [expr {$ux-1.0}] [expr {$y0-3.5}] [expr {$ux+1.0}] [expr {$y0+2.5}]
+    via via4 $ux [expr {$y0-2.5}]
+    stub VSS $ux [expr {$y0-2.5}] 0
+}
+
 # LABELS
 # A port is labelled on a Metal4 patch at the top of its line.
 
@@ -533,14 +545,7 @@ set bottomOf {X VSS}
 set cx {}
 for {set i 19} {$i <= 72} {incr i} { lappend cx XCX$i }
 capArray XCB $gx $gy {XXXXXXXXX XXXXXXXXX XXXXXXXXX XXXXXXXXX XXXXXXXXX XXXXXXXXX} [dict create X $cx]
-set ux [unitX $gx 0]
-topPlate [expr {$ux-1.5}] [expr {$gy-3.5}] [expr {$ux+1.5}] [expr {$gy+3.0}]
-topDown $ux [expr {$gy-2.5}]
-stub XCAP $ux [expr {$gy-2.5}] 0
-set ux [unitX $gx 1]
-plate [expr {$ux-1.0}] [expr {$gy-3.5}] [expr {$ux+1.0}] [expr {$gy+2.5}]
-via via4 $ux [expr {$gy-2.5}]
-stub VSS $ux [expr {$gy-2.5}] 0
+capTaps $gx $gy XCAP
 
 # ROW 3: Z NULL
 
@@ -581,14 +586,7 @@ set hx [expr {$cx0 + 12.0}]
 set hy [expr {$rowBase + 6.0}]
 set bottomOf {H VSS}
 capArray XCHOLDD $hx $hy {HH HH} [dict create H {XCHOLD1 XCHOLD2 XCHOLD3 XCHOLD4}] $cHoldSide
-set ux [unitX $hx 0]
-topPlate [expr {$ux-1.5}] [expr {$hy-3.5}] [expr {$ux+1.5}] [expr {$hy+3.0}]
-topDown $ux [expr {$hy-2.5}]
-stub TRIMCAP $ux [expr {$hy-2.5}] 0
-set ux [unitX $hx 1]
-plate [expr {$ux-1.0}] [expr {$hy-3.5}] [expr {$ux+1.0}] [expr {$hy+2.5}]
-via via4 $ux [expr {$hy-2.5}]
-stub VSS $ux [expr {$hy-2.5}] 0
+capTaps $hx $hy TRIMCAP
 
 
 # SPINE AND PORTS
