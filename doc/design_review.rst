@@ -148,13 +148,13 @@ channel and inject benches at five crossings. Seven cases needed work.
      - inject_error read 2.998 % at tt and 3.15 % at a crossing, all of it systematic.
      - A 66 fF unit beside the two 1 pF Cinj units centres the injected charge for the Z
        loading and the conveyor's current gain.
-     - inject bench on the extracted front end, every corner and crossing (CI run of 60e5356: 2.17 to 3.56 % at the corners and 2.24 to 3.79 % over 10 samples, missed; with the 224 fF unit of e9e009e the inject bench alone reads 0.29 to 0.96 % and 0.20 to 1.09 % over the samples)
+     - inject bench on the extracted front end, every corner and crossing (CI run of 60e5356 with the 166 fF unit: 2.17 to 3.56 % at the corners and 2.24 to 3.79 % over 10 samples, missed; CI run of c8ba391 with the 224 fF unit: 0.29 to 0.96 % at the corners and 0.20 to 1.09 % over the samples, met)
    * - C3
      - The Z rest current (S1) moved the empty-window code by 13 LSB sigma, so 1 pC could read
        zero and 18 pC overflow at ss_cold.
      - The Z null (S1). The channel_range bench holds the empty, 1.0 pC and 18.0 pC windows.
      - channel_range over 8 mismatch samples at tt (rows range_zero_code, range_low_charge,
-       range_full_scale, range_windows_ready): CI run of 60e5356: empty window 4 to 5, 1 pC 12 to 13 LSB above it, no OVERFLOW at 18 pC
+       range_full_scale, range_windows_ready): CI run of c8ba391: empty window 3 to 5, 1 pC 11 to 13 LSB above it, no OVERFLOW at 18 pC
    * - C4
      - The rundown current spreads by 1.9 % sigma, mostly from the bias diode, which brings
        18 pC at ss_cold near OVERFLOW at -3 sigma.
@@ -175,7 +175,7 @@ channel and inject benches at five crossings. Seven cases needed work.
      - CI took 27.5 minutes, close to its 30-minute aim before layout, model and flow.
      - New benches are short; the crossings and the ss_cold mismatch run are make targets
        or hand runs whose results are recorded.
-     - the CI run of this landing (40 minutes for the clean-clone CI run of 60e5356)
+     - the CI run of this landing (36 minutes for the clean-clone CI run of c8ba391)
 
 Review of the Z null
 --------------------
@@ -199,20 +199,20 @@ findings.
      - The leak is gone. TRIM has no DC path, the null runs through IDLE as well, and decks
        that sit at TRACK levels from their operating point set TRIM with a DC servo.
      - null_hold over 8 mismatch samples at tt and at every corner (rows null_residual,
-       null_residual_corners, null_held_window): CI run of 60e5356: 1.5, 12.2 and 2.7 nA at tt, ss_cold and ff_hot, and 5.5 to 56.2 nA over 8 samples (one over 30 nA, pending)
+       null_residual_corners, null_held_window): CI run of c8ba391: 1.5, 12.2 and 2.7 nA at tt, ss_cold and ff_hot, 2.5 nA at the end of the latest RUNDOWN at ff_hot, and 0.75 to 53.2 nA over 8 samples (four over 30 nA, pending)
    * - Z2
      - The wake bench failed at ss_cold (operating point) and ff_hot (timestep too small near
        2.39 us), and frontend_op aborted in its wake channel.
      - ZOUT is joined to Z only in PD, the null slews from VSS with a preset to a replica
        while XCLAMP is high, and the wake bench converges at every corner.
-     - wake bench at every corner (CI run of 60e5356: 0, 2 and 0 LSB at tt, ss_cold and ff_hot; 2 LSB is pending); null_wake (row null_wake_residual: 4.2, 55.7 and 2.7 nA, pending at ss_cold)
+     - wake bench at every corner (CI run of c8ba391: 0, 2 and 0 LSB at tt, ss_cold and ff_hot; 2 LSB is pending); null_wake (row null_wake_residual: 4.2, 55.7 and 2.7 nA, pending at ss_cold)
    * - Z3
      - The null loop margin moved from 48.7 to 56.5 degrees with the trimmed current.
      - A loop bench of its own breaks the loop at the trim gate (TRIM and TRIMFB are separate
        ports, tied above the front end); it runs at every corner and over 8 mismatch samples.
-     - loop_null (rows null_phase_margin, null_phase_margin_mismatch): CI run of 60e5356: 56.1 to 56.5 degrees at the corners, 55.3 to 57.1 over 8 samples
+     - loop_null (rows null_phase_margin, null_phase_margin_mismatch): CI run of c8ba391: 56.1 to 56.5 degrees at the corners, 55.3 to 56.8 over 8 samples
    * - Z4
      - The PMOS half of the Z link dropped 23 mV near the top of the Z range, where the NMOS
        half is off, for a gain of 0.9898.
      - The PMOS half is 24 um in two fingers.
-     - the channel's INL row; frontend_op was not run on the drawn front end (CI run of 60e5356: INL at most 0.48 LSB)
+     - the channel's INL row; frontend_op was not run on the drawn front end (CI run of c8ba391: INL at most 0.48 LSB)

@@ -21,13 +21,13 @@ PD TEST XCLAMP_N ZRESET_N HRESET_N RFOPEN ARM HOLD RUNDOWN <--lvlup-- [ iceslope
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 60e5356 (2026-12-24, 40 minutes
-of wall time). The front end is its drawn layout with extracted capacitance (parasitics "c"), and
-the other cells are their schematics, at the three corners of the specification: tt (3.3 V, 27 C),
-ss_cold (3.0 V, -20 C, wcs passives) and ff_hot (3.6 V, 85 C, bcs passives). Where two figures
-stand they are Cd 2 / 40 pF. signoff/frontend.toml ended SIGNOFF PASS (DRC, LVS, the rule script
-and the transimpedance of the front end alone); signoff/iceslope.toml ended SIGNOFF FAIL on the
-three injection rows, and the rows in `signoff/pending`.
+The figures below come from `.ci/run` on a clean clone of commit c8ba391 (2026-12-24, 36 minutes
+of wall time, empty HOME, shared beside it). The front end is its drawn layout with extracted
+capacitance (parasitics "c"), and the other cells are their schematics, at the three corners of
+the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot (3.6 V,
+85 C, bcs passives). Where two figures stand they are Cd 2 / 40 pF. signoff/frontend.toml ended
+SIGNOFF PASS (DRC, LVS, the rule script and the transimpedance of the front end alone), and
+signoff/iceslope.toml ended SIGNOFF OPEN: every row that failed is in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -40,26 +40,21 @@ three injection rows, and the rows in `signoff/pending`.
 | INL over six charges (LSB) | at most 1.5 | 0.00 | 0.45 | 0.48 / 0.45 | met |
 | Full-scale code shift, Cd 2 to 40 pF (LSB) | at most 2 | 0 | 0 | 0 | met |
 | Peak detector phase margin (deg) | at least 45 | 54.4 | 56.7 | 52.9 | met |
-| Test injection error (%) | at most 3 | 3.08 / 2.91 | 2.35 / 2.17 | 3.56 / 3.42 | missed, centring changed after the run |
-| Test injection error, 10 mismatch samples (%) | at most 3 | 2.24 to 3.79 | | | missed, as above |
+| Test injection error (%) | at most 3 | 0.46 / 0.29 | 0.29 / 0.46 | 0.96 / 0.81 | met |
+| Test injection error, 10 mismatch samples (%) | at most 3 | 0.20 to 1.09 | | | met |
 | Wake code error (LSB) | at most 1 | 0 | 2 | 0 | missed at ss_cold, pending |
 | Wake ready time (us) | at most 10 | 8.05 | 8.29 | 7.79 | met |
-| Power-down current (uA) | at most 1 at ff_hot | 0.0024 | 0.0014 | 0.054 | met |
+| Power-down current (uA) | at most 1 at ff_hot | 0.0024 | 0.0014 | 0.054 | met, without the controller's leakage |
 | Active VDDA current (mA) | at most 0.6 at tt | 0.463 | 0.453 | 0.471 | met |
 | Rundown current against a tenth of IBIAS (%) | -3 to 3 | 0.34 | 0.64 | 0.33 | met |
 | Z null phase margin (deg) | at least 45 | 56.1 | 56.4 | 56.5 | met |
-| Z null phase margin, 8 mismatch samples (deg) | at least 45 | 55.3 to 57.1 | | | met |
+| Z null phase margin, 8 mismatch samples (deg) | at least 45 | 55.3 to 56.8 | | | met |
 | Z residual at TRACK and HOLD (nA) | at most 30 | 1.5 | 12.2 | 2.7 | met |
-| Z residual, 8 mismatch samples (nA) | at most 30 | 5.5 to 56.2 | | | missed, pending |
+| Z residual, 8 mismatch samples (nA) | at most 30 | 0.75 to 53.2 | | | missed in 4 of 8, pending |
 | Z residual, first window after wake (nA) | at most 30 | 4.2 | 55.7 | 2.7 | missed at ss_cold, pending |
-| Channel range, 8 mismatch samples: empty / 1 pC / 18 pC | 0 to 6 / above 0 / no OVERFLOW | 4 to 5 / 12 to 13 LSB above / none | | | met |
+| Z residual 7.8 us after the hold (nA) | at most 30 at ff_hot | | | 2.5 | met |
+| Channel range, 8 mismatch samples: empty / 1 pC / 18 pC | 0 to 6 / above 0 / no OVERFLOW | 3 to 5 / 11 to 13 LSB above / none | | | met |
 | Model agreement, controller bench, reset test, flow | | | | | not built yet, pending |
-
-After that run the Cinj centring unit went from 166 to 224 fF (commit e9e009e), because the larger
-Cx and the rerouted tracks had taken 3 % of the injected charge. That change was checked with the
-inject bench only (`signoff sim signoff/iceslope.toml inject` on e9e009e, extracted front end):
-0.29 to 0.96 % at the corners and 0.20 to 1.09 % over the 10 mismatch samples. No whole CI run
-has been made of it.
 
 ## Use
 

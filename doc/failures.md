@@ -146,7 +146,9 @@ amplifier offset through the Z output conductance (about 1.7 uS), and a 34 mV of
 sample left 56 nA. A 2 um by 8 um mirror gave 2.7 to 23.8 nA but only 44.3 degrees at ss_cold; a
 6 pF hold with that mirror settled too slowly in CLAMP (up to 61.4 nA); a 3 um by 6 um mirror gave
 47.7 to 51.3 degrees and 2.1 to 41.0 nA but loaded Z in the window (next note). The 2 um by 2 um
-mirror stays, with 56 degrees and 5.5 to 56.2 nA over 8 samples, so null_residual stays open.
+mirror stays, with 56 degrees and 5.5 to 56.2 nA over 8 samples (CI of 60e5356), so null_residual
+stays open. The CI run of c8ba391, with the 224 fF centring unit, read 0.75 to 53.2 nA, four
+samples over 30 nA.
 
 **Amplifier swing in the window.** With ZRESET low the null amplifier still sees ZOUT (joined to
 Z), so its output follows every Z excursion, and 10 fF of wiring from NULLOUT onto TRIM and the
