@@ -100,3 +100,15 @@ build/layout/frontend.gds: layout/frontend.tcl layout/extblock.py
 
 layout-png: build/layout/frontend.gds
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=doc/frontend_layout.png
+
+# PLOTS
+# The datasheet's curves. The codes come from the channel bench of the last `make signoff` (or CI
+# run) and the model sweep of `make sweep`; the ac and noise benches are run here.
+.PHONY: plots
+plots: build layout-png
+	$(PYTHON) -c "import matplotlib" || $(PYTHON) -m pip install -q -r tools/requirements-plots.txt
+	rm -rf build/plots
+	signoff sim signoff/iceslope.toml ac --corner tt,ss_cold,ff_hot --at cd=40p --samples 0 --out build/plots/ac
+	signoff sim signoff/iceslope.toml noise --corner tt --samples 0 --out build/plots/noise
+	signoff sim signoff/iceslope.toml noise --corner tt --samples 0 --schematic --out build/plots/noise_schematic
+	$(PYTHON) tools/plots.py

@@ -60,5 +60,11 @@ meas ac tz_1k_dbohm find vdb(z) at=1k
 meas ac f3db when vdb(z)=tz_1k_dbohm-3
 let f3db_khz = f3db/1e3
 print f3db_khz
+
+* CURVE FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+let tz_dbohm = vdb(z)
+wrdata tz_curve.dat tz_dbohm
 .endc
 .end

@@ -53,6 +53,8 @@ irlone 0 rtop dc 0 ac 1
 btemp celsius 0 v=temper
 
 .control
+set wr_singlescale
+set wr_vecnames
 * OUTPUT NOISE AT BOTH CD
 * Z must sit at VREF at each operating point, or the servo found no trim.
 alterparam cd=2p
@@ -63,11 +65,20 @@ set z_op2 = "$&z_op"
 noise v(z) idet dec 20 1k 100k
 let total = onoise_total
 set n2 = "$&total"
+setplot previous
+let density_cd2 = onoise_spectrum
+wrdata density_cd2.dat density_cd2
 alterparam cd=40p
 reset
-noise v(z) idet dec 20 1k 100k
+noise v(z) idet dec 20 1k 100k 1
 let total = onoise_total
 set n40 = "$&total"
+* Contributions of every device, summed over the band, for the datasheet
+set filetype=ascii
+write contributions_cd40.raw
+setplot previous
+let density_cd40 = onoise_spectrum
+wrdata density_cd40.dat density_cd40
 
 * LONE RPPD AGAINST 4KTR
 noise v(rtop) irlone dec 10 10k 100k
