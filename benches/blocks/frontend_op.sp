@@ -75,6 +75,18 @@ xd vdda xd zd vrefd low high xcl xclb tzrs tzrsb trfo trfob high low inj trimd c
 xw vdda xw zw vrefw pdw pdwb xclw xclwb zrsw zrswb low high low high inj trimw channel
 xtrima trima za vrefa trim_hold
 xtrimb trimb zb vrefb trim_hold
+
+* DC TRANSFER CHANNEL
+* The servo would null a DC input current, so this channel's TRIM is held at the level that the
+* servo finds for channel a at the operating point.
+xg vdda xg zg vrefg low high xcl xclb zrs zrsb low high low high inj trimg channel
+xvrefg vrefg vref_src
+vtrimg trimg 0 1
+cdg xg 0 2p
+idcg xg 0 dc 0
+
+* TRIM has no DC path in a channel, so the operating point gets a start for it.
+.nodeset v(trima)=1 v(trimb)=1 v(trimp)=1 v(trimt)=1 v(trimd)=1 v(trimw)=1 v(trimg)=1
 cda xa 0 2p
 cdb xb 0 40p
 cdp xp 0 40p
@@ -99,13 +111,15 @@ let pd_current_na = i(v.xp.vfemeter)*1e9
 print idd_ua x_offset_mv pd_current_na
 
 * DC TRANSFER
-dc idca 0 30u 0.5u
-let iz = -i(v.xa.vrefmeter)
+let trim_rest = v(trima)
+alter vtrimg dc = trim_rest
+dc idcg 0 30u 0.5u
+let iz = -i(v.xg.vrefmeter)
 let gain_dc = (iz[20] - iz[0])/10u
 let slope = deriv(iz)
-let z_rel = v(za) - v(vrefa)
+let z_rel = v(zg) - v(vrefg)
 meas dc gain_085 find slope when z_rel=0.85
-let rf_switch_ohm = (v(xa.xfe.rflow)[40] - v(vrefa)[40])/iz[40]
+let rf_switch_ohm = (v(xg.xfe.rflow)[40] - v(vrefg)[40])/iz[40]
 print gain_dc gain_085 rf_switch_ohm
 
 * FOLLOWER TRANSCONDUCTANCE IN THE LOOP BAND
