@@ -3,21 +3,23 @@
 `timescale 1ns / 1ps
 
 module iceslope_channel #(
-    parameter real CONVEYOR_GAIN = 1.0,       // Z current per detector current
-    parameter real CONVEYOR_LAG  = 4.0e-9,    // s, X transfer at Cd 40 pF
-    parameter real RF            = 32.8e3,    // ohm
-    parameter real CF            = 20.0e-12,  // F
-    parameter real Z_REST        = 0.0,       // V, Z against VREF with Rf in place
-    parameter real C_INJ         = 2.224e-12, // F
-    parameter real R_INJ         = 50.0e3,    // ohm
-    parameter real PEAK_OFFSET   = 3.0e-3,    // V, held level against the input peak
-    parameter real PEAK_LAG      = 8.0e-9,    // s
-    parameter real ARM_CURRENT   = 1.3e-6,    // A, pulls HOLDC down in ARM
-    parameter real CHOLD         = 6.83e-12,  // F
-    parameter real I_RUNDOWN     = 1.0e-6,    // A
-    parameter real PEDESTAL      = 8.8e-3,    // V, comparator threshold below VREF
-    parameter real CMP_DELAY     = 30.0e-9,   // s, HOLDC crossing to CMP at VDDD
-    parameter real STEP          = 0.5e-9     // s
+    // tt values from the block runs of the model bench
+    parameter real CONVEYOR_GAIN = 0.9918,      // Z current per detector current
+    parameter real CONVEYOR_LAG  = 13.6e-9,     // s, X transfer at Cd 40 pF
+    parameter real RF            = 32.82e3,     // ohm
+    parameter real CF            = 20.59e-12,   // F
+    parameter real Z_REST        = 0.07e-3,     // V, Z against VREF with Rf in place
+    parameter real C_INJ         = 2.224e-12,   // F
+    parameter real R_INJ         = 50.0e3,      // ohm
+    parameter real ARM_OFFSET    = 1.23e-3,     // V, HOLDC against a steady input in ARM
+    parameter real PEAK_OFFSET   = -1.11e-3,    // V, held level against the input peak
+    parameter real PEAK_LAG      = 2.92e-9,     // s
+    parameter real ARM_CURRENT   = 1.3e-6,      // A, pulls HOLDC down in ARM
+    parameter real CHOLD         = 7.01e-12,    // F
+    parameter real I_RUNDOWN     = 1.007e-6,    // A
+    parameter real PEDESTAL      = 8.78e-3,     // V, comparator threshold below VREF
+    parameter real CMP_DELAY     = 28.3e-9,     // s, HOLDC crossing to CMP at VDDD
+    parameter real STEP          = 0.5e-9       // s
 ) (
     input  real  i_det,     // detector current drawn out of XIN (A), positive for a charge
     input  real  v_inj,     // INJ pin voltage (V); a TEST window injects through Cinj
@@ -34,6 +36,7 @@ module iceslope_channel #(
   real z_rest        = Z_REST;
   real c_inj         = C_INJ;
   real r_inj         = R_INJ;
+  real arm_offset    = ARM_OFFSET;
   real peak_offset   = PEAK_OFFSET;
   real peak_lag      = PEAK_LAG;
   real arm_current   = ARM_CURRENT;
@@ -56,6 +59,7 @@ module iceslope_channel #(
   real v_cinj;      // INJ pin less the top plate of Cinj
   logic started;
   logic above;      // HOLDC above the comparator threshold
+  real cmp_wait;    // s, from the end of a step to the change of CMP
 
   // Decay factors over one step, exact for an input held through the step
   real conveyor_decay, z_decay, peak_decay, inject_decay, rundown_step, arm_step;
@@ -68,6 +72,7 @@ module iceslope_channel #(
     take("z_rest", z_rest);
     take("c_inj", c_inj);
     take("r_inj", r_inj);
+    take("arm_offset", arm_offset);
     take("peak_offset", peak_offset);
     take("peak_lag", peak_lag);
     take("arm_current", arm_current);
@@ -90,10 +95,11 @@ module iceslope_channel #(
     v_cinj     = 0.0;
     started    = 1'b0;
     above      = 1'b0;
+    cmp_wait   = cmp_delay;
   end
 
   // TIME STEP
-  real i_test, step_v, z_target, peak_target;
+  real i_test, step_v, z_target, peak_target, hold_before;
 
   initial forever begin
     #(step * 1e9);
@@ -126,7 +132,9 @@ module iceslope_channel #(
 
     // PEAK DETECTOR
     // It charges HOLDC upwards with its lag, and in ARM the sink pulls HOLDC down, slewing.
-    peak_target = v_z + peak_offset;
+    // The charging device balances the sink in ARM, and stops short of the peak when tracking.
+    peak_target = v_z + ((ARM && !HOLD) ? arm_offset : peak_offset);
+    hold_before = v_hold;
     if (PD || !HRESET_N)
       v_hold = 0.0;
     else begin
@@ -138,14 +146,22 @@ module iceslope_channel #(
         v_hold -= rundown_step;
     end
 
+    // COMPARATOR
+    // The crossing is placed inside the step, so that its time is not rounded to the step.
+    if (!PD && (v_hold > -pedestal) != above) begin
+      cmp_wait = cmp_delay;
+      if (hold_before != v_hold)
+        cmp_wait -= step * (-pedestal - v_hold) / (hold_before - v_hold);
+      if (cmp_wait < 0.0)
+        cmp_wait = 0.0;
+    end
     above = !PD && v_hold > -pedestal;
   end
 
-  // COMPARATOR
   // Every change of the comparison reaches CMP after the delay, and PD takes CMP low at once.
   logic cmp_late;
   initial cmp_late = 1'b0;
-  always @(above) cmp_late <= #(cmp_delay * 1e9) above;
+  always @(above) cmp_late <= #(cmp_wait * 1e9) above;
   assign CMP = cmp_late & ~PD;
 
 endmodule
