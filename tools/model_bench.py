@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: parameters of the channel model from block runs, six charges through the model in
-Icarus, and the same six through the transistor channel.
-
-With ICESLOPE_MODEL_ONLY=1 the transistor channel and the comparison are left out, and only the
-parameters and the model's codes are printed.
-"""
+"""Channel model against the transistors, with the model's parameters from block runs at the same corner."""
 
 import math
 import os
@@ -154,7 +149,8 @@ def run_model(parameters, charges_pc, folder):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    model_only = os.environ.get("ICESLOPE_MODEL_ONLY") == "1"
+    # The sweep asks for the parameters alone
+    model_only = "--no-channel" in sys.argv[1:]
     write_spiceinit(folder)
 
     # The transistor channel is the long run, so it starts first and the block runs go beside it.

@@ -1,15 +1,10 @@
 #!/usr/bin/env python3
-"""Full-scale sweep of the channel model at the corners of sign-off.
-
-At each corner the model bench runs through `signoff sim` without its transistor channel, which
-gives the parameters of that corner's block runs. The model then converts charges from 0 to 20 pC
-in one Icarus run, and DNL, INL and missing codes are taken from the code transitions.
-"""
+"""Full-scale linearity of the channel model at the corners of sign-off."""
 
 import glob
-import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -58,11 +53,22 @@ def linearity(points):
             "last_code": codes[-1]}
 
 
-def corner_parameters(corner, out):
-    environment = dict(os.environ, ICESLOPE_MODEL_ONLY="1")
-    subprocess.run(["signoff", "sim", "signoff/iceslope.toml", "model", "--corner", corner, "-j", "1",
-                    "--out", str(out)], env=environment, check=True)
-    logs = glob.glob(str(out / "**" / "model" / corner / "command.log"), recursive=True)
+def write_config(path):
+    """A configuration with the model bench again as model_parameters, without its transistor
+    channel. The model rows of the project's own bench would fail for want of transistor codes."""
+    with open("signoff/iceslope.toml", "rb") as source:
+        benches = [bench for bench in tomllib.load(source).get("bench", []) if bench["name"] == "model"]
+    if len(benches) != 1:
+        raise RuntimeError("signoff/iceslope.toml: no single model bench")
+    cells = ", ".join(f'"{cell}"' for cell in benches[0]["cell"])
+    path.write_text('include = "signoff/iceslope.toml"\n\n[[bench]]\nname = "model_parameters"\n'
+                    f'command = "{benches[0]["command"]} --no-channel"\ncell = [{cells}]\n')
+
+
+def corner_parameters(config, corner, out):
+    subprocess.run(["signoff", "sim", str(config), "model_parameters", "--corner", corner, "-j", "1",
+                    "--out", str(out)], check=True)
+    logs = glob.glob(str(out / "**" / "model_parameters" / corner / "command.log"), recursive=True)
     if len(logs) != 1:
         raise RuntimeError(f"{out}: expected one command.log of the model bench at {corner}, found {len(logs)}")
     values = model_bench.read_values(Path(logs[0]).read_text(errors="replace"))
@@ -72,10 +78,12 @@ def corner_parameters(corner, out):
 def main():
     root = Path("build/sweep")
     root.mkdir(parents=True, exist_ok=True)
+    config = Path("build/sweep.toml")
+    write_config(config)
     charges = [FULL_SCALE_PC * index / (CHARGES - 1) for index in range(CHARGES)]
     for corner in CORNERS:
         folder = root / corner
-        parameters = corner_parameters(corner, folder / "blocks")
+        parameters = corner_parameters(config, corner, folder / "blocks")
         windows = model_bench.run_model(parameters, charges, folder)
         with open(root / f"{corner}.csv", "w") as table:
             table.write("charge_pc,code,overflow\n")
