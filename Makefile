@@ -100,3 +100,27 @@ build/layout/frontend.gds: layout/frontend.tcl layout/extblock.py
 
 layout-png: build/layout/frontend.gds
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=doc/frontend_layout.png
+
+# LOGIC BENCH
+# The controller bench around the channel model, then the reset test. The target fails only when
+# a bench can't be built or run or prints no figure, because sign-off judges the figures.
+LOGIC_DIR ?= build/logic
+MODEL     := model/iceslope_channel.sv
+.PHONY: logic reset-test
+logic:
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/system.vvp $(RTL) $(MODEL) benches/logic/iceslope_system_tb.sv
+	iverilog -g2012 -o $(LOGIC_DIR)/reset.vvp $(RTL) tests/rtl/iceslope_ctrl_reset_tb.sv
+	set -o pipefail; vvp -n $(LOGIC_DIR)/system.vvp | tee $(LOGIC_DIR)/system.log
+	set -o pipefail; vvp -n $(LOGIC_DIR)/reset.vvp | tee $(LOGIC_DIR)/reset.log
+	@grep -Eq '^failures = [0-9]+$$' $(LOGIC_DIR)/system.log || { echo "controller bench printed no failures"; exit 1; }
+	@grep -Eq '^reset_unknowns = [0-9]+$$' $(LOGIC_DIR)/reset.log || { echo "reset test printed no reset_unknowns"; exit 1; }
+
+# The reset test alone, in make test
+test: reset-test
+reset-test: build/rtl/iceslope_ctrl_reset_tb.vvp
+	set -o pipefail; vvp -n $< | tee build/rtl/iceslope_ctrl_reset.log
+	@grep -qx 'reset_unknowns = 0' build/rtl/iceslope_ctrl_reset.log || { echo "controller outputs unknown after reset"; exit 1; }
+build/rtl/iceslope_ctrl_reset_tb.vvp: $(RTL) tests/rtl/iceslope_ctrl_reset_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
