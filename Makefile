@@ -50,7 +50,7 @@ build/rtl/iceslope_ctrl_tb.vvp: $(RTL) tests/rtl/iceslope_ctrl_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # MODEL
-# Run by hand. The model bench gives each corner's parameters from its block runs, without the
+# Run by hand. The model_parameters bench gives each corner's parameters from its block runs, without the
 # transistor channel, and the model converts 2001 charges from 0 to 20 pC (build/sweep/CORNER.csv).
 .PHONY: sweep
 sweep: build
