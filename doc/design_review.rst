@@ -146,9 +146,9 @@ channel and inject benches at five crossings. Seven cases needed work.
        crossing (doc/crossings.md)
    * - C2
      - inject_error read 2.998 % at tt and 3.15 % at a crossing, all of it systematic.
-     - A 66 fF unit beside the two 1 pF Cinj units centres the injected charge for the Z
+     - A 224 fF unit beside the two 1 pF Cinj units centres the injected charge for the Z
        loading and the conveyor's current gain.
-     - inject bench on the extracted front end, every corner and crossing (CI run of 60e5356 with the 166 fF unit: 2.17 to 3.56 % at the corners and 2.24 to 3.79 % over 10 samples, missed; CI run of c8ba391 with the 224 fF unit: 0.29 to 0.96 % at the corners and 0.20 to 1.09 % over the samples, met)
+     - inject bench on the extracted front end, every corner and crossing (CI run of 60e5356 with the 166 fF unit: 2.17 to 3.56 % at the corners and 2.24 to 3.79 % over 10 samples, missed; CI run of c8ba391 with the 224 fF unit: 0.29 to 0.96 % at the corners and 0.20 to 1.09 % over the samples, met; crossings on c8ba391 (`make crossings`): 0.24 to 1.74 %, so sf at 3.6 V and -20 C with bcs passives is above the half-limit aim of 1.5 %, listed in doc/crossings.md)
    * - C3
      - The Z rest current (S1) moved the empty-window code by 13 LSB sigma, so 1 pC could read
        zero and 18 pC overflow at ss_cold.

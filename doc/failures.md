@@ -257,3 +257,18 @@ VREF in the same initial condition, and both windows read 229.
 corner the operating point did not converge, since the sleeping channel's nodes are held only by
 femtoamperes of leakage. The bench now starts awake with the clamps closed and enters PD 0.1 us
 in, then sleeps for 1.9 us before the release.
+
+**ac bench at the sf, 3.6 V, -20 C crossings.** The crossing run of c8ba391 lost the ac bench at
+sf_cold_high (Cd 2 pF, no operating point) and read Z 0.55 V below VREF at sf_cold_shift. The
+DC servo that sets TRIM in that bench has a gain of 10^4, and from no start Newton settled on the
+wrong side of it. The deck now starts TRIM at 1 V with a nodeset, close to the 1.05 V that the
+null finds there, and every crossing converges with Z within 0.05 mV of VREF.
+
+**frontend_op on the drawn front end.** The front end's own operating-point bench stopped at its
+first time point at tt and at every crossing once the null was built. Its four channels without
+a servo had TRIM with no DC path and no start, and its DC transfer swept a channel whose servo
+nulled the input current. Every TRIM now gets a nodeset, and the DC transfer runs on an added
+channel whose TRIM is held at the level that the servo finds at the operating point. At tt the
+bench reads a current gain of 0.998 (0.992 at Z = VREF + 0.85 V) and 4.2 ns of lag difference
+between Cd 2 and 40 pF.
+
