@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -59,3 +60,13 @@ def test_falling_codes_fail():
 def test_empty_sweep_fails():
     with pytest.raises(ValueError):
         sweep.linearity([])
+
+
+def test_scratch_configuration_names_the_bench_without_channel(tmp_path, monkeypatch):
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    sweep.write_config(tmp_path / "sweep.toml")
+    with open(tmp_path / "sweep.toml", "rb") as config:
+        bench = tomllib.load(config)["bench"][0]
+    assert bench["name"] == "model_parameters"
+    assert bench["command"].endswith("tools/model_bench.py --no-channel")
+    assert "frontend" in bench["cell"]

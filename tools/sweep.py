@@ -4,6 +4,7 @@
 import glob
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -52,6 +53,18 @@ def linearity(points):
             "last_code": codes[-1]}
 
 
+def write_config(path):
+    """A configuration with the model bench again as model_parameters, without its transistor
+    channel. The model rows of the project's own bench would fail for want of transistor codes."""
+    with open("signoff/iceslope.toml", "rb") as source:
+        benches = [bench for bench in tomllib.load(source).get("bench", []) if bench["name"] == "model"]
+    if len(benches) != 1:
+        raise RuntimeError("signoff/iceslope.toml: no single model bench")
+    cells = ", ".join(f'"{cell}"' for cell in benches[0]["cell"])
+    path.write_text('include = "signoff/iceslope.toml"\n\n[[bench]]\nname = "model_parameters"\n'
+                    f'command = "{benches[0]["command"]} --no-channel"\ncell = [{cells}]\n')
+
+
 def corner_parameters(config, corner, out):
     subprocess.run(["signoff", "sim", str(config), "model_parameters", "--corner", corner, "-j", "1",
                     "--out", str(out)], check=True)
@@ -65,7 +78,8 @@ def corner_parameters(config, corner, out):
 def main():
     root = Path("build/sweep")
     root.mkdir(parents=True, exist_ok=True)
-    config = Path("signoff/iceslope.toml")
+    config = Path("build/sweep.toml")
+    write_config(config)
     charges = [FULL_SCALE_PC * index / (CHARGES - 1) for index in range(CHARGES)]
     for corner in CORNERS:
         folder = root / corner
