@@ -50,7 +50,7 @@ build/rtl/iceslope_ctrl_tb.vvp: $(RTL) tests/rtl/iceslope_ctrl_tb.sv
 	iverilog -g2012 -o $@ $^
 
 # MODEL
-# Run by hand. The model_parameters bench gives each corner's parameters from its block runs, without the
+# Run by hand. The model bench gives each corner's parameters from its block runs, without the
 # transistor channel, and the model converts 2001 charges from 0 to 20 pC (build/sweep/CORNER.csv).
 .PHONY: sweep
 sweep: build
@@ -111,6 +111,7 @@ layout-png: build/layout/frontend.gds
 # PLOTS
 # The datasheet's curves. The codes come from the channel bench of the last `make signoff` (or CI
 # run) and the model sweep of `make sweep`; the ac and noise benches are run here.
+CHANNEL_RUNS ?= build/signoff/iceslope/spec/channel
 .PHONY: plots
 plots: build layout-png
 	$(PYTHON) -c "import matplotlib" || $(PYTHON) -m pip install -q -r tools/requirements-plots.txt
@@ -118,7 +119,7 @@ plots: build layout-png
 	signoff sim signoff/iceslope.toml ac --corner tt,ss_cold,ff_hot --at cd=40p --samples 0 --out build/plots/ac
 	signoff sim signoff/iceslope.toml noise --corner tt --samples 0 --out build/plots/noise
 	signoff sim signoff/iceslope.toml noise --corner tt --samples 0 --schematic --out build/plots/noise_schematic
-	$(PYTHON) tools/plots.py
+	$(PYTHON) tools/plots.py $(CHANNEL_RUNS)
 
 # LOGIC BENCH
 # The controller bench around the channel model, then the reset test. The target fails only when

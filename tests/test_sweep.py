@@ -67,6 +67,6 @@ def test_scratch_configuration_names_the_bench_without_channel(tmp_path, monkeyp
     sweep.write_config(tmp_path / "sweep.toml")
     with open(tmp_path / "sweep.toml", "rb") as config:
         bench = tomllib.load(config)["bench"][0]
-    assert bench["name"] == "model_parameters"
+    assert bench["name"] == "sweep_parameters"
     assert bench["command"].endswith("tools/model_bench.py --no-channel")
     assert "frontend" in bench["cell"]

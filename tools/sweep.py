@@ -54,21 +54,21 @@ def linearity(points):
 
 
 def write_config(path):
-    """A configuration with the model bench again as model_parameters, without its transistor
-    channel. The model rows of the project's own bench would fail for want of transistor codes."""
+    """A configuration with the model bench again as sweep_parameters, without its transistor
+    channel and without rows, since signoff sim fails a run whose rows miss at any corner."""
     with open("signoff/iceslope.toml", "rb") as source:
         benches = [bench for bench in tomllib.load(source).get("bench", []) if bench["name"] == "model"]
     if len(benches) != 1:
         raise RuntimeError("signoff/iceslope.toml: no single model bench")
     cells = ", ".join(f'"{cell}"' for cell in benches[0]["cell"])
-    path.write_text('include = "signoff/iceslope.toml"\n\n[[bench]]\nname = "model_parameters"\n'
+    path.write_text('include = "signoff/iceslope.toml"\n\n[[bench]]\nname = "sweep_parameters"\n'
                     f'command = "{benches[0]["command"]} --no-channel"\ncell = [{cells}]\n')
 
 
 def corner_parameters(config, corner, out):
-    subprocess.run(["signoff", "sim", str(config), "model_parameters", "--corner", corner, "-j", "1",
+    subprocess.run(["signoff", "sim", str(config), "sweep_parameters", "--corner", corner, "-j", "1",
                     "--out", str(out)], check=True)
-    logs = glob.glob(str(out / "**" / "model_parameters" / corner / "command.log"), recursive=True)
+    logs = glob.glob(str(out / "**" / "sweep_parameters" / corner / "command.log"), recursive=True)
     if len(logs) != 1:
         raise RuntimeError(f"{out}: expected one command.log of the model bench at {corner}, found {len(logs)}")
     values = model_bench.read_values(Path(logs[0]).read_text(errors="replace"))
