@@ -63,7 +63,13 @@ make test        # netlists the schematics, draws the front end, builds the cont
 make demo        # runs the channel bench at the typical corner and prints its codes
 make crossings   # the short benches, the channel and the inject bench at six crossings (doc/crossings.md)
 make layout-png  # renders doc/frontend_layout.png from the drawn front end
+make logic       # the controller bench around the channel model, and the reset test, in Icarus
+make sweep       # the model over 2,001 charges at tt, ss_cold and ff_hot: DNL, INL, missing codes
+make plots       # the datasheet's plots in doc/plots, from bench output (needs matplotlib)
 ```
+
+The datasheet is doc/datasheet.md. Its electrical table is written by `tools/datasheet_table.py`
+from the spec/values.csv files of a sign-off run.
 
 The sign-off tool `signoff` is needed as well: CI runs `signoff run` on signoff/frontend.toml and
 signoff/iceslope.toml after `make test`, and only a run whose last line reads SIGNOFF PASS is
@@ -81,11 +87,15 @@ SG13G2 PDK under `PDK_ROOT`.
 | `layout/frontend.tcl` | the front end drawn with the kit's Magic generators and routed by hand; `layout/extblock.py` adds EXTBlock over the rppd bodies |
 | `spice/iceslope_afe.spice` | the analog front end above the leaf cells, hand-written |
 | `rtl/iceslope_ctrl.sv` | the conversion controller |
-| `benches/` | ngspice benches of the specification's rows, and block benches in `benches/blocks/` |
+| `model/iceslope_channel.sv` | the real-number model of the analog channel, with parameters from block runs |
+| `flow/` | the controller through the kit's stock OpenROAD flow (`flow/run.sh`) |
+| `benches/` | ngspice benches of the specification's rows, block benches in `benches/blocks/`, the model's block decks and Icarus bench in `benches/model/`, the controller bench in `benches/logic/` |
 | `tools/codes.py` | LSB, INL and conversion count from the codes of the channel bench |
 | `tools/rules.py` | LU.b and the wide-metal spacing rules measured on the drawn front end |
 | `tools/crossings.py`, `tools/crossings_report.py` | the crossing configuration and the report written from its logs |
 | `tools/layout_png.py` | renders the drawn front end to a PNG |
+| `tools/model_bench.py`, `tools/sweep.py` | the model bench (block runs, model, transistor channel) and the linearity sweep |
+| `tools/plots.py`, `tools/datasheet_table.py` | the datasheet's plots and electrical table |
 | `tests/` | unit tests, GDS and deck cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
-| `doc/` | block ports and sequence, design review, design failures, crossings, layout picture |
+| `doc/` | datasheet and its plots, block ports and sequence, design review, design failures, crossings, layout picture |
