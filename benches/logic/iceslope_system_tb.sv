@@ -83,10 +83,10 @@ module iceslope_system_tb;
   endfunction
 
   // MODEL LINE
-  // Codes from the model's own parameters. The offset is the pedestal, the peak detector offset
-  // and Z rest level on the hold capacitor, and the comparator delay in clocks. The lags of the
-  // conveyor and peak detector round off the corner of the pulse, which takes about 1 LSB off
-  // 18 pC (230 LSB) for 5 ns of first-order lag.
+  // Codes from the model's own parameters: the held peak of the bench's pulse through the conveyor
+  // lag, Rf and Cf and the peak detector lag, stepped in 0.1 ns, plus the pedestal, the peak
+  // detector offset and Z rest level on the hold capacitor, and the comparator delay in clocks.
+  // A rule of thumb for the lags (1 LSB at 18 pC for 5 ns) left 1.6 LSB at 18 pC.
   function automatic real lsb_volts();
     return channel.i_rundown * PERIOD * 1.0e-9 / channel.chold;
   endfunction
@@ -103,12 +103,26 @@ module iceslope_system_tb;
            + channel.cmp_delay / (PERIOD * 1.0e-9);
   endfunction
 
-  function automatic real lag_loss();
-    return (channel.conveyor_lag + channel.peak_lag) / 5.0e-9 / 230.0;
+  function automatic real held_peak(input real charge_pc);
+    real dt = 0.1e-9;
+    real amplitude = charge_pc * 1.0e-12 / (PULSE_WIDTH * 1.0e-9);
+    real conveyed = 0.0, z = 0.0, held = 0.0, current, time_ns;
+    for (int index = 0; index < 8000; index++) begin
+      time_ns = index * 0.1;
+      if (time_ns < 5.0) current = amplitude * time_ns / 5.0;
+      else if (time_ns < PULSE_WIDTH) current = amplitude;
+      else if (time_ns < PULSE_WIDTH + 5.0) current = amplitude * (PULSE_WIDTH + 5.0 - time_ns) / 5.0;
+      else current = 0.0;
+      conveyed = channel.conveyor_gain * current
+                 + (conveyed - channel.conveyor_gain * current) * $exp(-dt / channel.conveyor_lag);
+      z = conveyed * channel.rf + (z - conveyed * channel.rf) * $exp(-dt / (channel.rf * channel.cf));
+      if (z > held) held = z + (held - z) * $exp(-dt / channel.peak_lag);
+    end
+    return held;
   endfunction
 
   function automatic real ideal_code(input real charge_pc);
-    return offset_code() + charge_pc * 1.0e3 / lsb_fc() * (1.0 - lag_loss());
+    return offset_code() + held_peak(charge_pc) / lsb_volts();
   endfunction
 
   // The INJ step is held on Cf with Rf open, so it has no corner to lose.
@@ -318,8 +332,8 @@ module iceslope_system_tb;
     RST_N = 1'b1;
     #1000;
 
-    $display("model line: LSB %.2f fC, offset %.2f LSB, lag loss %.2f %%, test window %.2f LSB",
-             lsb_fc(), offset_code(), lag_loss() * 100.0, ideal_test_code());
+    $display("model line: LSB %.2f fC without the lags, offset %.2f LSB, test window %.2f LSB",
+             lsb_fc(), offset_code(), ideal_test_code());
 
     // codes across the range
     for (int index = 0; index < CHARGES; index++) begin
