@@ -19,6 +19,13 @@ which a param evaluates to 0 or 1.
 The state register carries fsm_encoding "none" and keeps three flops, because every flop adds
 leakage to the power-down current.
 
+**Model line of the controller bench.** The controller bench judges each code against a line
+built from the model's parameters. Its first line took the lags of the conveyor and the peak
+detector off by a rule of thumb (1 LSB at 18 pC for 5 ns), and with the tt parameters of the
+block runs (13.6 ns and 2.9 ns) it read 1.6 LSB above the model at 18 pC, against a tolerance of
+1.5 LSB. The line now steps the bench's pulse through the model's front-end and peak detector
+equations, and the codes sit 0.1 to 1.0 LSB below it, which is the truncation of the count.
+
 ## Frontend
 
 **Gain node tied to the cascode gates.** The first cut returned the gain resistor to the same
