@@ -11,10 +11,10 @@ NETLISTS   := $(CELLS:%=build/netlist/%.spice)
 RTL        := rtl/iceslope_ctrl.sv
 VVP        := build/rtl/iceslope_ctrl.vvp
 
-.PHONY: all build netlist rtl sch test demo signoff clean
+.PHONY: all build netlist rtl ctrl sch test demo signoff clean
 
 all: build
-build: netlist rtl layout
+build: netlist rtl ctrl layout
 
 # SCHEMATICS
 # The .sch files are typed out from cells/*.cir and committed; `make sch` renews them.
@@ -48,6 +48,15 @@ rtl-test: build/rtl/iceslope_ctrl_tb.vvp
 build/rtl/iceslope_ctrl_tb.vvp: $(RTL) tests/rtl/iceslope_ctrl_tb.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
+
+# CONTROLLER CELLS
+# The flow's own synthesis step, then the kit cells as SPICE for the power bench.
+CELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+SYNTH_NETLIST := build/ctrl/synth/results/ihp-sg13g2/iceslope_ctrl/base/1_2_yosys.v
+ctrl: build/ctrl/iceslope_ctrl.spice
+build/ctrl/iceslope_ctrl.spice: $(RTL) flow/config.mk flow/constraint.sdc flow/run.sh tools/verilog_spice.py
+	flow/run.sh build/ctrl/synth synth
+	$(PYTHON) tools/verilog_spice.py $(SYNTH_NETLIST) $(RTL) $(CELL_SPICE) $@
 
 # TESTS
 test: build rtl-test
