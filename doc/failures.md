@@ -26,6 +26,14 @@ block runs (13.6 ns and 2.9 ns) it read 1.6 LSB above the model at 18 pC, agains
 1.5 LSB. The line now steps the bench's pulse through the model's front-end and peak detector
 equations, and the codes sit 0.1 to 1.0 LSB below it, which is the truncation of the count.
 
+**Controller leakage.** The synthesised controller (229 kit cells, 1.2 V thin-oxide devices)
+draws 1.39 uA from VDDD at ff_hot in power-down with CLK low, against its 0.5 uA share of the
+1 uA power-down budget (28 nA at tt, 1.8 nA at ss_cold, controller_leakage bench). The power
+bench could not show it: with the kit-cell controller beside the channel, the transient did not
+finish in 10 minutes at ff_hot, and clocked at 50 MHz the kit cells stopped with 'timestep too
+small'. The fix that the architecture plans, cutting VDDD of the controller in PD behind
+isolation at the level shifter inputs, is not built; the row stays open.
+
 ## Frontend
 
 **Gain node tied to the cascode gates.** The first cut returned the gain resistor to the same
