@@ -1,0 +1,278 @@
+# Iceslope charge-to-digital channel
+
+Iceslope converts the charge of one detector pulse, up to about 19 pC, into an 8-bit code. It is
+built on IHP SG13G2 with sg13_hv devices on VDDA (3.0 to 3.6 V, -20 to 85 C) and a controller on
+the kit's 1.2 V cells (VDDD). The detector sits on the X node of a second-generation current
+conveyor, which holds X at VREF, so the conversion gain and the output noise do not depend on the
+detector capacitance (2 to 40 pF). The conveyed current flows into Rf (32.8 kohm rppd) parallel
+Cf (20 pF cmim) at Z, a peak detector holds the maximum on a 7 pF cmim, and a 1 uA cascoded
+current runs the hold capacitor down while the controller counts 50 MHz clocks until the
+comparator trips (a Wilkinson converter). A Z current null, sampled in every idle and clamp
+phase, keeps the Z rest level within an LSB. A TEST pin injects a known charge through an on-chip
+capacitor for the production tester. The channel sleeps between windows and draws well under
+1 uA in power-down.
+
+```
+              VREF                    Rf 32.8k (RFOPEN) || Cf 20p, to VREF
+detector --XIN--X[ frontend ]Z----+----[ peakhold ]--HOLDC--+--(+)[ comparator ]--lvldn--CMP--+
+(I, Cd)         | Cx 72p           |      Chold 7p           |   (-) VREF - 9 mV              |
+INJ --Cinj--TEST+                  |                         +--[ rundown ] 1 uA              |
+IBIAS --[ bias ]-- VBN VBNC VBP VBPC to every block                                           |
+PD TEST XCLAMP_N ZRESET_N HRESET_N RFOPEN ARM HOLD RUNDOWN <--lvlup-- [ iceslope_ctrl ] <-----+
+                                                                       --> CODE[7:0] READY OVERFLOW
+```
+
+## Pins
+
+| Pin | Type | Description |
+|---|---|---|
+| VDDA, VSS | supply | 3.0 to 3.6 V analog supply, ground |
+| VDDD | supply | 1.08 to 1.32 V supply of the controller and the level shifters |
+| XIN | analog in | detector node (conveyor X); the detector draws its current out of XIN |
+| VREF | analog in | mid-supply reference and the return of Rf and Cf; decouple with 100 nF at the pin |
+| IBIAS | analog in | 10 uA bias current, sourced into the chip |
+| INJ | analog in | tester step into Cinj (1 V falling step); rests at VREF + 0.5 V |
+| PD | digital in | power-down, asynchronous; CLK must be held low while PD is high |
+| TEST | digital in | test window; must be settled before START rises |
+| START | digital in | starts a window on its rising edge (synchronised) |
+| CLK | digital in | 50 MHz conversion clock |
+| RST_N | digital in | asynchronous reset, active low |
+| CODE[7:0] | digital out | result, valid with READY until the next START or PD |
+| READY | digital out | conversion done |
+| OVERFLOW | digital out | no comparator trip within 255 counts; CODE reads 255 |
+
+All digital pins are at VDDD levels.
+
+## Operating conditions
+
+| Parameter | Min | Typical | Max | Unit |
+|---|---|---|---|---|
+| VDDA | 3.0 | 3.3 | 3.6 | V |
+| VDDD | 1.08 | 1.2 | 1.32 | V |
+| Temperature | -20 | 27 | 85 | C |
+| VREF | | VDDA/2 | | V |
+| IBIAS | | 10 | | uA |
+| CLK | | 50 | | MHz |
+| Detector capacitance Cd | 2 | | 40 | pF |
+| Detector leakage | | 10 | | pA |
+| Detector pulse | | 400 | | ns |
+| Charge for a code below 255 | 0 | | 19.3 (ss_cold) | pC |
+
+The corners of sign-off are tt (3.3 V, 27 C, typical passives), ss_cold (3.0 V, -20 C, wcs
+passives, VDDD 1.08 V) and ff_hot (3.6 V, 85 C, bcs passives, VDDD 1.32 V). Six further crossings
+of process, supply, temperature and passives are run by `make crossings` and listed in
+doc/crossings.md.
+
+## Electrical characteristics
+
+Every row of the specification and of the project's own configuration is given below at each
+corner where it is judged. "extracted" means that the front end is its drawn layout with extracted
+capacitance and the other cells are their schematics with estimated wire loads; "schematic" means
+a bench without the front end; "model" is the real-number model; "RTL" and "flow layout" are the
+controller's bench and its OpenROAD layout. The noise figures are .noise estimates, because
+ngspice has no periodic noise analysis and its devices are silent in a transient run.
+
+<!-- electrical table: written by tools/datasheet_table.py -->
+
+Figures from the CI run of c8ba391. Where a corner gives several figures (Cd 2 and 40 pF), their range is shown.
+
+| Row | Name | Limit | Unit | tt | ss_cold | ff_hot | Min | Max | Mismatch samples | Source |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Transimpedance at 1 kHz, 90.3 dBohm within 2 dB (Cd 2 and 40 pF) | transimpedance_1k | min 88.3, max 92.3 | dBohm | 89.5 | 90.1 | 88.9 | 88.9 | 90.1 |  | extracted |
+| Transimpedance at 1 kHz over mismatch samples | transimpedance_1k_mismatch | min 88.3, max 92.3 | dBohm |  |  |  | 89.2 | 90.3 | 89.2 to 90.3 (16) | extracted |
+| Change of output noise, 1 to 100 kHz (.noise estimate), from Cd 2 to 40 pF | noise_cd_change | max 10 | % | 0.0338 | 0.0337 | 0.0363 | 0.0337 | 0.0363 |  | extracted |
+| Change of output noise from Cd 2 to 40 pF, stretch goal | noise_cd_change_stretch | max 5 | % | 0.0338 | 0.0337 | 0.0363 | 0.0337 | 0.0363 |  | extracted |
+| Phase margin of the conveyor's X follower loop (Cd 2 and 40 pF) | ccii_phase_margin | min 45 | deg | 60.9 to 68.5 | 68.4 to 78.3 | 54.3 to 58.7 | 54.3 | 78.3 |  | extracted |
+| LSB size from the fitted line of six conversions, 78.1 fC within 5% | conversion_gain_typical | min 74.2, max 82 | fC | 81 |  |  | 81 | 81 |  | extracted |
+| Conversions of the six charges that end with ready, in range and rising | conversions_every_corner | min 6 |  | 6 | 6 | 6 | 6 | 6 |  | extracted |
+| Code INL over six charges from the corner's least-squares line | inl | min 0, max 1.5 | LSB | 0 | 0.448 | 0.448 to 0.476 | 0 | 0.476 |  | extracted |
+| Change of the full-scale code from Cd 2 to 40 pF | fullscale_cd_shift | min 0, max 2 | LSB | 0 | 0 | 0 | 0 | 0 |  | extracted |
+| Phase margin of the peak detector loop while tracking | peakhold_phase_margin | min 45 | deg | 54.4 | 56.7 | 52.9 | 52.9 | 56.7 |  | schematic |
+| Held peak in test mode against Vstep Cinj/Cf (Cd 2 and 40 pF) | inject_error | min 0, max 3 | % | 0.288 to 0.459 | 0.289 to 0.464 | 0.813 to 0.958 | 0.288 | 0.958 |  | extracted |
+| Held peak in test mode against Vstep Cinj/Cf over mismatch samples | inject_error_mismatch | min 0, max 3 | % |  |  |  | 0.203 | 1.09 | 0.203 to 1.09 (10) | extracted |
+| Code of a charge 2 us after PD release against the settled code | wake_code_error | min 0, max 1 | LSB | 0 | 2 | 0 | 0 | 2 |  | extracted |
+| Time from PD release to ready for a charge 2 us after release | wake_ready_time | min 0, max 10 | us | 8.05 | 8.29 | 7.79 | 7.79 | 8.29 |  | extracted |
+| Power-down current into VDDA, VDDD and IBIAS at 85 C, fast corner | pd_current | min 0, max 1 | uA |  |  | 0.0543 | 0.0543 | 0.0543 |  | extracted |
+| Active VDDA current at 3.3 V, 27 C, typical | active_current | min 0, max 0.6 | mA | 0.463 |  |  | 0.463 | 0.463 |  | extracted |
+| Wrong line levels in a TEST window: Z reset closed in ARM, HOLD and RUNDOWN, Rf open only in TRACK, HOLDC reset open from ARM on | test_window_sequence | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | schematic |
+| Held test peak against Vstep Cinj/Cf with a 1 ns INJ edge, so a peak detector overshoot would be held | inject_fast_edge | min 0, max 3 | % | 0.288 to 0.459 | 0.289 to 0.464 | 0.813 to 0.958 | 0.288 | 0.958 |  | extracted |
+| Z against VREF at the operating point of the ac bench | ac_operating_point | min -5, max 5 | mV | -0.0389 | -0.029 | -0.0481 | -0.0481 | -0.029 |  | extracted |
+| Z against VREF at the operating point of the noise bench, Cd 2 pF | noise_operating_point | min 0, max 5 | mV | 0.0389 | 0.029 | 0.0481 | 0.029 | 0.0481 |  | extracted |
+| Power-down current into VDDA, VDDD and IBIAS at every corner | pd_current_every_corner | min 0, max 1 | uA | 0.00242 | 0.00136 | 0.0543 | 0.00136 | 0.0543 |  | extracted |
+| Active VDDA current at every corner | active_current_every_corner | min 0, max 0.6 | mA | 0.463 | 0.453 | 0.471 | 0.453 | 0.471 |  | extracted |
+| Rundown current against a tenth of the bias current, mid-range | rundown_ratio | min -3, max 3 | % | 0.344 | 0.644 | 0.332 | 0.332 | 0.644 |  | schematic |
+| Change of the rundown current over the HOLDC range, which would bend the code line | rundown_compliance | min 0, max 0.2 | % | 0.00506 | 0.00594 | 0.00485 | 0.00485 | 0.00594 |  | schematic |
+| Code of an empty window over mismatch samples, within the offset table's 0 to 6 | range_zero_code | min 0, max 6 | LSB |  |  |  | 3 | 5 | 3 to 5 (8) | extracted |
+| Code of 1.0 pC above that of the empty window, over mismatch samples | range_low_charge | min 1 | LSB |  |  |  | 11 | 13 | 11 to 13 (8) | extracted |
+| OVERFLOW after 18.0 pC over mismatch samples (0 is clear) | range_full_scale | min 0, max 0.5 |  |  |  |  | 0 | 0 | 0 (8) | extracted |
+| READY after each of the three windows (3 is all), over mismatch samples | range_windows_ready | min 2.5 |  |  |  |  | 3 | 3 | 3 (8) | extracted |
+| Phase margin of the Z null loop in the null phase | null_phase_margin | min 45 | deg | 56.1 | 56.4 | 56.5 | 56.1 | 56.5 |  | extracted |
+| Phase margin of the Z null loop over mismatch samples, where the trimmed current moves its crossover | null_phase_margin_mismatch | min 45 | deg |  |  |  | 55.3 | 56.8 | 55.3 to 56.8 (8) | extracted |
+| Z current left by the null at TRACK and at HOLD, over mismatch samples | null_residual | min 0, max 30 | nA |  |  |  | 0.754 | 53.2 | 0.754 to 53.2 (8) | extracted |
+| Z current left by the null at TRACK and at HOLD | null_residual_corners | min 0, max 30 | nA | 1.51 | 12.2 | 2.65 | 1.51 | 12.2 |  | extracted |
+| Z current left by the null at TRACK and at HOLD of the first window after PD release | null_wake_residual | min 0, max 30 | nA | 4.16 | 55.7 | 2.73 | 2.73 | 55.7 |  | extracted |
+| Z current at the latest end of RUNDOWN, 7.8 us after the null is held | null_held_window | min 0, max 30 | nA |  |  | 2.53 | 2.53 | 2.53 |  | extracted |
+| Transimpedance of the extracted front end alone at 1 kHz, 90.3 dBohm within 2 dB (Cd 2 and 40 pF) | frontend_transimpedance_1k | min 88.3, max 92.3 | dBohm | 89.5 | 90.1 | 88.9 | 88.9 | 90.1 |  | extracted |
+| N+ areas outside an NWell farther than 20 um from a substrate tie (LU.b) | rule_lu_b | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal1 spacing of 0.22 um beside lines wider than 0.3 um over a run above 1 um | rule_metal1_wide_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal2 to Metal5 spacing of 0.24 um beside lines wider than 0.39 um over a run above 1 um | rule_metal2to5_wide_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal1 to Metal5 spacing of 0.6 um where width and run both pass 10 um | rule_wide10_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| TopMetal2 spacing of 5 um beside lines wider than 5 um over a run above 50 um | rule_topmetal2_wide_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Largest code difference between the real-number model and the transistors over six charges | model_agreement | min 0, max 2 | LSB | | | | | | | not measured in iceslope |
+| Failed checks of the self-checking controller testbench around the model | controller_bench | min 0, max 0 |  | | | | | | | not measured in iceslope |
+| Outputs unknown after reset in Icarus | controller_reset | min 0, max 0 |  | | | | | | | not measured in iceslope |
+| Worst setup slack at the slow and fast corners with a 5% derate | controller_setup_slack | min 0 | ns | | | | | | | not measured in iceslope |
+| Worst hold slack at the slow and fast corners with a 5% derate | controller_hold_slack | min 0 | ns | | | | | | | not measured in iceslope |
+| Violations left after detailed routing of the controller | controller_routing | min 0, max 0 |  | | | | | | | not measured in iceslope |
+| LSB size from the fitted line of six conversions at every corner, where the untrimmed channel moves with Rf and Chold | conversion_gain_every_corner | min 74.2, max 82 | fC | | | | | | | not measured in iceslope |
+| VDDD current of the synthesised controller in power-down with CLK low, its share of the power-down budget | controller_pd_leakage | min 0, max 500 | nA | | | | | | | not measured in iceslope |
+| VDDD current of the synthesised controller in power-down with CLK low, at every corner | controller_pd_leakage_every_corner | min 0, max 500 | nA | | | | | | | not measured in iceslope |
+| LSB of the real-number model from six conversions, 78.1 fC within 5%, with its parameters from the block runs | model_lsb | min 74.2, max 82 | fC | | | | | | | not measured in iceslope |
+| Code of an empty window in the real-number model, within the offset table's 0 to 6 | model_zero_code | min 0, max 6 | LSB | | | | | | | not measured in iceslope |
+
+<!-- end of electrical table -->
+
+## Conversion
+
+![Codes against charge](plots/codes.png)
+
+The code grows with the charge at 80.9 fC a count at tt (channel bench of the CI run named above,
+Cd 40 pF). The channel is untrimmed, so the slope moves with Rf and the hold capacitor over the
+corners. The empty window reads 3 to 5, which is the pedestal set at the comparator threshold
+with the offsets of the offset table.
+
+The linearity over the whole range comes from the model, since a transistor run of 1,000 windows
+would take days. `make sweep` takes each corner's model parameters from the block runs of the
+model_parameters bench at that corner and converts 2,001 charges from 0 to 20 pC in 10 fC steps.
+INL is taken from the code transitions against their least-squares line. With 10 fC steps
+(0.12 to 0.13 LSB) the DNL and INL below are bounded by the sweep's resolution.
+
+| Corner | LSB (fC) | DNL (LSB) | INL (LSB) | Missing codes | Codes from 0 to 20 pC | OVERFLOW from |
+|---|---|---|---|---|---|---|
+| tt | 80.42 | 0.12 | 0.06 | 0 | 4 to 252 | above 20 pC |
+| ss_cold | 77.22 | 0.09 | 0.07 | 0 | 5 to 254 | 19.34 pC |
+| ff_hot | 85.09 | 0.06 | 0.06 | 0 | 4 to 238 | above 20 pC |
+
+These come from `make sweep` on commit 964b7bb (model). The transistor channel's INL over its six
+charges, from the CI run, is in the table above (row inl). The model agrees with the transistor
+channel within the model_agreement row at tt; it was not compared with the transistors at the
+other corners.
+
+## Window timing
+
+A window runs in 20 ns cycles of CLK from the third clock edge after START rises.
+
+| State | Cycles | Time from START | What happens |
+|---|---|---|---|
+| CLAMP | 0 to 39 | 0 to 0.8 us | bias and conveyor settle; X clamp opens at cycle 25; Z and HOLDC resets open at 0.8 us |
+| ARM | 40 to 89 | 0.8 to 1.8 us | HOLDC follows Z both ways |
+| TRACK | 90 to 159 | 1.8 to 3.2 us | HOLDC follows Z upwards only; a charge arriving from 1.8 to 2.7 us is caught whole |
+| HOLD | 160 to 169 | 3.2 to 3.4 us | peak held |
+| RUNDOWN | 170 to at most 426 | 3.4 to 8.5 us | counter runs until the comparator falls, or to 255 with OVERFLOW |
+| DONE | | at most 8.6 us | READY high, CODE valid |
+
+A TEST window keeps the Z reset closed until TRACK, opens Rf for TRACK, and closes the Z reset
+again at HOLD. The tester steps INJ down by 1 V 2 us after START; the held peak then stands for
+the injected charge against Cf, within the inject_error row. START is ignored while a window runs
+and while PD is high.
+
+## Transimpedance and noise
+
+![Transimpedance against frequency](plots/transimpedance.png)
+
+The transimpedance is 89.5 dBohm at 1 kHz at tt (33 kohm), with its pole at Rf Cf (262 kHz at
+tt). It moves by the rppd spread over the corners.
+
+![Output noise density at Z](plots/noise_density.png)
+
+The output noise at Z, integrated from 1 to 100 kHz at Cd 40 pF, and the same noise as a charge
+at the input, taken through the Z peak of a 400 ns pulse (the Z peak at 18 pC of the model's
+front-end run at each corner):
+
+| Corner | Noise at Z (uV rms) | Z peak per electron (nV) | Input noise (electrons rms) | Input noise (fC rms) | In LSB |
+|---|---|---|---|---|---|
+| tt | 133.0 | 5.66 | 23,500 | 3.8 | 0.047 |
+| ss_cold | 139.7 | 5.38 | 26,000 | 4.2 | 0.054 |
+| ff_hot | 124.1 | 5.92 | 20,900 | 3.4 | 0.039 |
+
+The noise figures are those of the noise bench in the CI run named above (extracted front end);
+Cd 2 pF reads the same within 0.04 %. The table below gives the largest contributors at tt, from
+the same bench run on the schematic netlist (`make plots`), whose device names are those of the
+schematic; the schematic reads 145.9 uV in total. The X output device, its Z copy and their two
+NMOS sinks make 89 % of the noise power, nearly all of it flicker noise of the thick-oxide
+devices. Lowering it means larger output and sink devices, which load X and Z.
+
+| Device | Noise (uV rms) | Share of power (%) | Flicker share (%) |
+|---|---|---|---|
+| X output copy to Z (xfe.xmoutz) | 73.5 | 25.4 | 92 |
+| X output (xfe.xmoutx) | 73.5 | 25.4 | 92 |
+| X sink (xfe.xmsinkx) | 67.8 | 21.6 | 95 |
+| Z sink (xfe.xmsinkz) | 58.6 | 16.2 | 95 |
+| Z sink half unit (xfe.xmsinkzhalf) | 25.5 | 3.1 | 95 |
+| Z null trim device (xfe.xmtrim) | 24.3 | 2.8 | 95 |
+| NMOS bias diode (xfe.xmndiode) | 17.1 | 1.4 | 96 |
+| PMOS reference of the bias cell (xbias.xmpref) | 16.7 | 1.3 | 95 |
+
+## Power-down and wake
+
+PD cuts every branch of the analog blocks, closes the X, Z and HOLDC clamps to VREF and takes CMP
+low. The controller enters SLEEP asynchronously, so CLK can stop at once; CLK must be held low
+while PD is high, which is the condition of the power-down current row. A window started at the
+PD release is the wake case: the bias settles within the CLAMP phase and READY comes within the
+wake_ready_time row. The Z null runs again through CLAMP after the release, so the first window
+after a long sleep reads up to the wake_code_error figure above the settled code at ss_cold.
+
+| Current at ff_hot, PD high, CLK low | Value | Source |
+|---|---|---|
+| VDDA | 4.3 nA | power bench, extracted |
+| VDDD, level shifters and buffers | 50 nA | power bench, extracted |
+| IBIAS pin | 0.1 nA | power bench, extracted |
+| VDDD, synthesised controller | 1.39 uA | controller_leakage bench, kit cells |
+
+The power-down row counts the first three (0.054 uA). The controller on kit cells leaks
+1.39 uA at ff_hot (28 nA at tt, 1.8 nA at ss_cold), which is above its 0.5 uA share of the
+power-down budget; with it, the power-down current at ff_hot is about 1.44 uA, over the 1 uA
+limit. Cutting the controller's VDDD in PD behind isolation at the level shifter inputs is
+the planned fix and is not built, so this stands as an open item. Because the clamp and reset
+lines are active low, an unpowered controller already leaves every clamp closed.
+
+## Layout
+
+![Drawn front end](frontend_layout.png)
+
+The front end (conveyor, Cx, Rf, Cf, Cinj, the Z null and its hold capacitor) is drawn in
+layout/frontend.tcl with the kit's Magic generators. Its area is 0.42 mm2 (frontend.area_um2 of
+signoff/frontend.toml). The input pair and mirror are common-centroid with dummies, the X output
+and its Z copy are interleaved, and Cf and Cinj share one array of equal units with dummies
+around. The other analog cells are schematics.
+
+## Controller
+
+The controller is rtl/iceslope_ctrl.sv: START and CMP synchronisers, a three-flop state
+register, a 7-bit timer and the 8-bit counter. It goes through the kit's stock OpenROAD flow
+for ihp-sg13g2 by flow/run.sh at 50 MHz, repaired and timed at the kit's slow and fast Liberty
+corners with a 5 % derate (flow bench).
+
+| Figure | Value |
+|---|---|
+| Cells after the flow | 229 |
+| Worst setup slack (slow, fast) | 12.65 ns, 13.33 ns |
+| Worst hold slack (slow, fast) | 0.163 ns, 0.124 ns |
+| Violations after detailed routing | 0 |
+
+These come from `signoff sim signoff/iceslope.toml flow` on commit a0627f9. The controller's
+own bench runs it around the channel model in Icarus (91 checks: codes across the range, an
+empty window, over-range and the window after it, a TEST window, PD in mid-window and the wake
+after it, START during RUNDOWN), and the reset test checks every output for unknown levels
+after reset in eight input states.
+
+## Open items
+
+These rows of the specification are not met; signoff/pending lists them with their best
+figures, and doc/failures.md gives the attempts.
+
+- wake_code_error: 2 LSB at ss_cold (0 at tt and ff_hot) against 1 LSB, because the Z null has
+  not settled in the first window after a wake.
+- null_residual and null_wake_residual (project rows): the Z current left by the null reaches
+  53 nA over mismatch at tt and 56 nA after a wake at ss_cold, against an aim of 30 nA.
+- The controller's power-down leakage (above), which the power-down row does not yet count.
