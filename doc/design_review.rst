@@ -38,8 +38,12 @@ it. Rows that are still unmet stand in ``signoff/pending`` with their best figur
        d_cosim draws no supply current.
      - row blind
      - CLK is held low in PD, PD enters SLEEP asynchronously, and the controller share is
-       0.5 uA. The power bench will simulate the synthesised controller as kit cells.
-     - open until the controller is synthesised (pending)
+       0.5 uA. The synthesised controller on kit cells is simulated in power-down with CLK low.
+     - controller_leakage bench (rows controller_pd_leakage, controller_pd_leakage_every_corner),
+       `signoff sim` on 1e46e2e: 1.39 uA at ff_hot, 28 nA at tt, 1.8 nA at ss_cold.
+       The case holds: the controller leaks above its share, and the planned VDDD cut behind
+       isolation is not built (pending). The power bench with the kit-cell controller did not
+       finish in 10 minutes at ff_hot, so pd_current still leaves the controller out.
    * - R4
      - 18 pC at ss_cold with every offset at its sub-budget reaches 255 and overflows.
      - fails a row
@@ -216,3 +220,30 @@ findings.
        half is off, for a gain of 0.9898.
      - The PMOS half is 24 um in two fingers.
      - the channel's INL row; frontend_op was not run on the drawn front end (CI run of c8ba391: INL at most 0.48 LSB)
+
+Cases of the model and controller step
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - One peak detector offset cannot stand for both modes: an empty window holds 1.2 mV
+       above Z (the charging device balances the ARM sink), while a tracked pulse stops 1.1 mV
+       short of its peak. A model with one offset misplaces either the empty code or the slope.
+     - The model has an ARM offset and a peak offset, both taken from the converter block run.
+     - model bench at tt (row model_agreement): `signoff sim` on the model branch, model and
+       transistor codes within 1 LSB over the six charges
+   * - M2
+     - The controller bench judged codes against a line whose lag correction was a rule of
+       thumb, and read 1.6 LSB at 18 pC against its 1.5 LSB tolerance with the tt parameters.
+     - The line steps the bench's pulse through the model's own front-end and peak detector
+       equations.
+     - logic bench (row controller_bench): `make logic` on 1e46e2e, 0 failures of 91 checks;
+       the planted full-scale fault gives 2 failures
+

@@ -75,8 +75,9 @@ The sign-off tool `signoff` is needed as well: CI runs `signoff run` on signoff/
 signoff/iceslope.toml after `make test`, and only a run whose last line reads SIGNOFF PASS is
 signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in
 `signoff/pending`. The build needs ngspice 45 with d_cosim and Icarus (ivlng), xschem, Magic,
-KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, Python 3 with pytest, and the IHP
-SG13G2 PDK under `PDK_ROOT`.
+KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, Python 3 with pytest and PyYAML,
+OpenROAD-flow-scripts under `FLOW_HOME` with its OpenROAD and Yosys (read_slang), and the IHP
+SG13G2 PDK under `PDK_ROOT`. `make plots` also needs matplotlib.
 
 ## Repository
 
