@@ -244,6 +244,6 @@ Cases of the model and controller step
        thumb, and read 1.6 LSB at 18 pC against its 1.5 LSB tolerance with the tt parameters.
      - The line steps the bench's pulse through the model's own front-end and peak detector
        equations.
-     - logic bench (row controller_bench): `make logic` on 1e46e2e, 0 failures of 91 checks;
+     - logic bench (row controller_bench): `make logic` on 5f0c288, 0 failures of 91 checks;
        the planted full-scale fault gives 2 failures
 
