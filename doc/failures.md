@@ -32,7 +32,11 @@ draws 1.39 uA from VDDD at ff_hot in power-down with CLK low, against its 0.5 uA
 bench could not show it: with the kit-cell controller beside the channel, the transient did not
 finish in 10 minutes at ff_hot, and clocked at 50 MHz the kit cells stopped with 'timestep too
 small'. The fix that the architecture plans, cutting VDDD of the controller in PD behind
-isolation at the level shifter inputs, is not built; the row stays open.
+isolation at the level shifter inputs, is not built; the row stays open. A power bench with the
+kit-cell controller beside the channel and the d_cosim controller running the window (branch
+i7-flow, commit e83d7c4, not merged) finished in 17 minutes at ff_hot with a 30-minute limit and
+read 1.404 uA in power-down, 1.350 uA of it the controller's. The flip-flops (33 dfrbpq_1, about
+20 nA each) leak half of it, and the routed netlist of the flow leaks 1.71 uA at ff_hot.
 
 ## Frontend
 
