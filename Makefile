@@ -3,7 +3,7 @@
 SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS      := bias frontend peakhold rundown comparator lvlup lvldn
+CELLS      := bias frontend peakhold rundown comparator lvlup lvldn ctrlpower
 PYTHON     ?= python3
 
 SCHEMATICS := $(CELLS:%=xschem/%.sch)

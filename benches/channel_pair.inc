@@ -5,12 +5,19 @@
 xafe_a vdda vddd 0 xin_a vref ibias_a inj_a pd test xclamp_n_a zreset_n_a hreset_n_a rfopen_a arm_a hold_a rundown_a cmp_a iceslope_afe
 xafe_b vdda vddd 0 xin_b vref ibias_b inj_b pd test xclamp_n_b zreset_n_b hreset_n_b rfopen_b arm_b hold_b rundown_b cmp_b iceslope_afe
 
+* SUPPLY SWITCHES AND ISOLATION
+* Each controller runs on its own switched supply behind its own ctrlpower, as in benches/controller.inc.
+xpwr_a vddd 0 pd vddc_a pdc_a xclamp_n_a zreset_n_a hreset_n_a rfopen_a arm_a hold_a rundown_a
++ code7_a code6_a code5_a code4_a code3_a code2_a code1_a code0_a ready_a_pin overflow_a_pin ctrlpower
+xpwr_b vddd 0 pd vddc_b pdc_b xclamp_n_b zreset_n_b hreset_n_b rfopen_b arm_b hold_b rundown_b
++ code7_b code6_b code5_b code4_b code3_b code2_b code1_b code0_b ready_b_pin overflow_b_pin ctrlpower
+
 * CONTROLLERS
 .model pair_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/iceslope_ctrl_pair.vvp"]
 .model pair_adc adc_bridge in_low={vddd/2} in_high={vddd/2}
 .model pair_dac dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
-apairin [pd test ctl_start ctl_clk ctl_rst_n cmp_a cmp_b] [d_pd d_test d_start d_clk d_rst_n d_cmp_a d_cmp_b] pair_adc
-apair [d_pd d_test d_start d_clk d_rst_n d_cmp_a d_cmp_b]
+apairin [pdc_a pdc_b test ctl_start ctl_clk ctl_rst_n cmp_a cmp_b] [d_pd_a d_pd_b d_test d_start d_clk d_rst_n d_cmp_a d_cmp_b] pair_adc
+apair [d_pd_a d_pd_b d_test d_start d_clk d_rst_n d_cmp_a d_cmp_b]
 + [d_xclamp_n_a d_zreset_n_a d_hreset_n_a d_rfopen_a d_arm_a d_hold_a d_rundown_a d_code7_a d_code6_a d_code5_a d_code4_a d_code3_a d_code2_a d_code1_a d_code0_a d_ready_a d_overflow_a d_xclamp_n_b d_zreset_n_b d_hreset_n_b d_rfopen_b d_arm_b d_hold_b d_rundown_b d_code7_b d_code6_b d_code5_b d_code4_b d_code3_b d_code2_b d_code1_b d_code0_b d_ready_b d_overflow_b]
 + pair_cosim
 apairout
@@ -19,21 +26,21 @@ apairout
 + pair_dac
 
 * OUTPUT BUFFERS
-* Only the lines into the analog go through kit buffers.
-xbuf_xclamp_n_a xclamp_n_a a_xclamp_n_a vddd 0 sg13g2_buf_1
-xbuf_zreset_n_a zreset_n_a a_zreset_n_a vddd 0 sg13g2_buf_1
-xbuf_hreset_n_a hreset_n_a a_hreset_n_a vddd 0 sg13g2_buf_1
-xbuf_rfopen_a rfopen_a a_rfopen_a vddd 0 sg13g2_buf_1
-xbuf_arm_a arm_a a_arm_a vddd 0 sg13g2_buf_1
-xbuf_hold_a hold_a a_hold_a vddd 0 sg13g2_buf_1
-xbuf_rundown_a rundown_a a_rundown_a vddd 0 sg13g2_buf_1
-xbuf_xclamp_n_b xclamp_n_b a_xclamp_n_b vddd 0 sg13g2_buf_1
-xbuf_zreset_n_b zreset_n_b a_zreset_n_b vddd 0 sg13g2_buf_1
-xbuf_hreset_n_b hreset_n_b a_hreset_n_b vddd 0 sg13g2_buf_1
-xbuf_rfopen_b rfopen_b a_rfopen_b vddd 0 sg13g2_buf_1
-xbuf_arm_b arm_b a_arm_b vddd 0 sg13g2_buf_1
-xbuf_hold_b hold_b a_hold_b vddd 0 sg13g2_buf_1
-xbuf_rundown_b rundown_b a_rundown_b vddd 0 sg13g2_buf_1
+* Only the lines into the analog go through kit buffers, on the switched supplies.
+xbuf_xclamp_n_a xclamp_n_a a_xclamp_n_a vddc_a 0 sg13g2_buf_1
+xbuf_zreset_n_a zreset_n_a a_zreset_n_a vddc_a 0 sg13g2_buf_1
+xbuf_hreset_n_a hreset_n_a a_hreset_n_a vddc_a 0 sg13g2_buf_1
+xbuf_rfopen_a rfopen_a a_rfopen_a vddc_a 0 sg13g2_buf_1
+xbuf_arm_a arm_a a_arm_a vddc_a 0 sg13g2_buf_1
+xbuf_hold_a hold_a a_hold_a vddc_a 0 sg13g2_buf_1
+xbuf_rundown_a rundown_a a_rundown_a vddc_a 0 sg13g2_buf_1
+xbuf_xclamp_n_b xclamp_n_b a_xclamp_n_b vddc_b 0 sg13g2_buf_1
+xbuf_zreset_n_b zreset_n_b a_zreset_n_b vddc_b 0 sg13g2_buf_1
+xbuf_hreset_n_b hreset_n_b a_hreset_n_b vddc_b 0 sg13g2_buf_1
+xbuf_rfopen_b rfopen_b a_rfopen_b vddc_b 0 sg13g2_buf_1
+xbuf_arm_b arm_b a_arm_b vddc_b 0 sg13g2_buf_1
+xbuf_hold_b hold_b a_hold_b vddc_b 0 sg13g2_buf_1
+xbuf_rundown_b rundown_b a_rundown_b vddc_b 0 sg13g2_buf_1
 
 * CODE READOUT
 bcode_a code_a 0 v= (v(code0_a)>{vddd/2}?1:0) + (v(code1_a)>{vddd/2}?2:0) + (v(code2_a)>{vddd/2}?4:0)

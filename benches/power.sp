@@ -1,6 +1,8 @@
 Iceslope supply currents: power-down with CLK low, then one active window
 .include ../spice/iceslope_afe.spice
+.include ../build/ctrl/iceslope_ctrl.spice
 .include rig.inc
+* for the tester pin at rest
 .include channel_rig.inc
 
 .param release=3u start={release+0.5u}
@@ -35,9 +37,29 @@ vtest test_src 0 0
 rtest test_src test 50
 
 * CHANNEL
-xch vdda vddd xin vref ibias inj pd test ctl_start ctl_clk ctl_rst_n code ready_level overflow_level channel
+* As the channel of the other benches, laid out flat so that the kit-cell controller below can sit
+* on the switched supply vddc.
+xafe vdda vddd 0 xin vref ibias inj pd test xclamp_n zreset_n hreset_n rfopen arm hold rundown cmp iceslope_afe
+.include controller.inc
+bready ready_level 0 v=v(ready)/{vddd}
 
-.save i(vdda) i(vddd) i(vibias) v(ready_level)
+* CONTROLLER ON KIT CELLS
+* The synthesised controller on the switched supply, for its share of the power-down current:
+* d_cosim runs the window and draws no supply current. Its clock is held low throughout, as in
+* power-down, so after the release it waits in IDLE; its outputs drive only their own wire loads.
+vclk_cells clk_cells 0 0
+xctlcells pdc test ctl_start clk_cells ctl_rst_n cmp
++ k_xclamp_n k_zreset_n k_hreset_n k_rfopen k_arm k_hold k_rundown
++ k_code7 k_code6 k_code5 k_code4 k_code3 k_code2 k_code1 k_code0 k_ready k_overflow vddc 0 iceslope_ctrl
+xwk1 k_xclamp_n 0 cparasitic C=20f
+xwk2 k_zreset_n 0 cparasitic C=20f
+xwk3 k_hreset_n 0 cparasitic C=20f
+xwk4 k_rfopen 0 cparasitic C=20f
+xwk5 k_arm 0 cparasitic C=20f
+xwk6 k_hold 0 cparasitic C=20f
+xwk7 k_rundown 0 cparasitic C=20f
+
+.save i(vdda) i(vddd) i(vibias) v(ready_level) v(vddc) v(pdc)
 .tran 5n {start+9.5u}
 
 * FIGURES

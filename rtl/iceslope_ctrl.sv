@@ -45,18 +45,21 @@ module iceslope_ctrl (
   } state_t;
 
   // RESETS
-  // PD clears the sequence without a clock, because CLK is stopped in power-down. A release close to
-  // an edge only delays IDLE by a clock, since SLEEP and IDLE differ in one bit and every other flop
-  // already holds its reset value.
+  // PD clears every flop without a clock, because CLK is stopped in power-down, and because the
+  // controller's supply is cut in power-down (cell ctrlpower), so that the flops come back from
+  // their reset and not from whatever the supply left in them. ctrlpower holds PD high until the
+  // switched supply is up. A release close to an edge only delays IDLE by a clock, since SLEEP and
+  // IDLE differ in one bit and every other flop already holds its reset value.
   logic clear_n;
   assign clear_n = RST_N & ~PD;
 
   // SYNCHRONISERS
+  // Cleared with the rest, so a START still high when PD falls starts the wake window.
   logic start_meta, start_sync, start_last;
   logic cmp_meta, cmp_sync;
 
-  always_ff @(posedge CLK or negedge RST_N) begin
-    if (!RST_N) begin
+  always_ff @(posedge CLK or negedge clear_n) begin
+    if (!clear_n) begin
       {start_meta, start_sync, start_last} <= 3'b000;
       {cmp_meta, cmp_sync} <= 2'b00;
     end else begin

@@ -4,7 +4,8 @@
 
 // Icarus runs once in an ngspice process, so two channels share this one module.
 module iceslope_ctrl_pair (
-    input  logic       PD,
+    input  logic       PD_A,      // each channel's PD comes from its own supply switch
+    input  logic       PD_B,
     input  logic       TEST,
     input  logic       START,
     input  logic       CLK,
@@ -22,13 +23,13 @@ module iceslope_ctrl_pair (
 );
 
   iceslope_ctrl channel_a (
-      .PD(PD), .TEST(TEST), .START(START), .CLK(CLK), .RST_N(RST_N), .CMP(CMP_A),
+      .PD(PD_A), .TEST(TEST), .START(START), .CLK(CLK), .RST_N(RST_N), .CMP(CMP_A),
       .XCLAMP_N(LINES_A[6]), .ZRESET_N(LINES_A[5]), .HRESET_N(LINES_A[4]), .RFOPEN(LINES_A[3]),
       .ARM(LINES_A[2]), .HOLD(LINES_A[1]), .RUNDOWN(LINES_A[0]),
       .CODE(CODE_A), .READY(READY_A), .OVERFLOW(OVERFLOW_A));
 
   iceslope_ctrl channel_b (
-      .PD(PD), .TEST(TEST), .START(START), .CLK(CLK), .RST_N(RST_N), .CMP(CMP_B),
+      .PD(PD_B), .TEST(TEST), .START(START), .CLK(CLK), .RST_N(RST_N), .CMP(CMP_B),
       .XCLAMP_N(LINES_B[6]), .ZRESET_N(LINES_B[5]), .HRESET_N(LINES_B[4]), .RFOPEN(LINES_B[3]),
       .ARM(LINES_B[2]), .HOLD(LINES_B[1]), .RUNDOWN(LINES_B[0]),
       .CODE(CODE_B), .READY(READY_B), .OVERFLOW(OVERFLOW_B));
