@@ -6,7 +6,7 @@ XMPDN PDB PD VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; PD inverse, always on
 XMPDP PDB PD VDDD VDDD sg13_lv_pmos w=1u l=0.26u ng=1 ; off in PD, long for less leakage
 XMHGN HDRG PDB VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 ; turns the switch on over a few ns, so the decoupling charges at a few mA
 XMHGP HDRG PDB VDDD VDDD sg13_lv_pmos w=2u l=0.13u ng=2 ; holds the switch gate at VDDD in PD
-XMSNC RDYB VDDC NS VSS sg13_lv_nmos w=0.5u l=1u ng=1 ; rail sense: long, so the sense trips only once VDDC is near VDDD
+XMSNC RDYB VDDC NS VSS sg13_lv_nmos w=0.5u l=1u ng=1 ; rail sense: trips near half of VDDD, so the slow stage below sets the margin
 XMSND NS PDB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; series device of the sense, off in PD
 XMSPC RDYB VDDC VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1 ; pull-up of the sense, on until VDDC is within a threshold of VDDD
 XMSPD RDYB PDB VDDD VDDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; pull-up in PD

@@ -40,10 +40,13 @@ it. Rows that are still unmet stand in ``signoff/pending`` with their best figur
      - CLK is held low in PD, PD enters SLEEP asynchronously, and the controller share is
        0.5 uA. The synthesised controller on kit cells is simulated in power-down with CLK low.
      - controller_leakage bench (rows controller_pd_leakage, controller_pd_leakage_every_corner),
-       `signoff sim` on 1e46e2e: 1.39 uA at ff_hot, 28 nA at tt, 1.8 nA at ss_cold.
-       The case holds: the controller leaks above its share, and the planned VDDD cut behind
-       isolation is not built (pending). The power bench with the kit-cell controller did not
-       finish in 10 minutes at ff_hot, so pd_current still leaves the controller out.
+       `signoff sim` on 1e46e2e: 1.39 uA at ff_hot, 28 nA at tt, 1.8 nA at ss_cold, so the case
+       held. The ctrlpower cell now cuts the controller's supply in PD and clamps its outputs
+       low, as the architecture planned. The same bench on 0b48ea5 reads 17.5 nA at ff_hot,
+       0.55 nA at tt and 0.042 nA at ss_cold. The power bench carries a kit-cell copy of the
+       controller on the switched supply and reads 0.052 uA in power-down at ff_hot with it
+       (`signoff sim` on the cell of 0b48ea5 before its switch was widened). The
+       controller_supply bench holds the switch's wake and droop at every corner.
    * - R4
      - 18 pC at ss_cold with every offset at its sub-budget reaches 255 and overflows.
      - fails a row
@@ -247,3 +250,53 @@ Cases of the model and controller step
      - logic bench (row controller_bench): `make logic` on 5f0c288, 0 failures of 91 checks;
        the planted full-scale fault gives 2 failures
 
+
+Review of the controller supply switch
+--------------------------------------
+
+The ctrlpower cell, which cuts the controller's supply in PD as the architecture planned, was
+read by one reviewer with the specification, the architecture and the first version of the
+cell. The reviewer ran controller_leakage at ff_hot and ss_cold, controller_supply at ss_cold and
+power at ff_hot, and small decks of its own. It did not run the wake, cdshift or channel benches
+with the switch, PD in mid-window, or the routed controller netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - P1
+     - VDDC carried 1.7 pF behind the 280 ohm switch, and fell 164 mV below VDDD at ss_cold
+       at the clock edges (controller_supply bench on the first cell).
+     - The switch is 300 um and VDDC has about 13 pF of MOS decoupling.
+     - controller_supply (row controller_supply_droop), `signoff sim` on 0b48ea5: 28 mV at tt,
+       23 mV at ss_cold, 41 mV at ff_hot
+   * - P2
+     - The rail sense trips at 47 to 58 % of VDDD, so the controller's clear was released by
+       gate delay alone. At ss_cold it reached the flops 0.12 ns before the first CLK edge,
+       and the low state bit missed that edge.
+     - A slow stage after the sense holds PDC until VDDC has finished its ramp. An edge close
+       to the release still only delays IDLE by one clock, because every other flop already
+       holds its reset value in SLEEP, as the RTL notes at its reset.
+     - controller_supply (rows controller_wake_supply and controller_wake_time), `signoff sim`
+       on 0b48ea5: PDC falls at 97 % of VDDD after 7.2 ns at tt, at 93 % after 10.3 ns at
+       ss_cold and at 98 % after 6.2 ns at ff_hot
+   * - P3
+     - No row read the controller_supply bench, so neither the wake nor the droop was judged.
+     - Three rows on its figures at every corner, with the bench cut to 20 clocks.
+     - controller_supply rows in the CI run
+   * - P4
+     - The power bench with the kit-cell controller took 15 minutes at ff_hot against its
+       10-minute limit.
+     - The limit is 30 minutes. The kit-cell copy stays in the bench, because the power-down
+       row must count the controller.
+     - power bench at every corner in the CI run
+   * - P5
+     - A START held high across the PD release now starts a window, while the datasheet said
+       START is ignored while PD is high.
+     - The datasheet states the wake behaviour. The testbench keeps the old case as a listed
+       miss beside a check of the new behaviour.
+     - `make rtl-test`: 67 passed, 0 failed, 1 listed miss

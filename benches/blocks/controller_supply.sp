@@ -55,6 +55,7 @@ covf overflow 0 100f
 * wake_ns: from PD falling to the controller's own PD (PDC) falling; the first CLK edge is 5.5 ns after PD falls
 * vddc_at_wake_pct: VDDC when PDC falls, in percent of VDDD
 * supply_drop_mv: the largest drop of VDDC below VDDD while the woken controller is clocked
+* inrush_ma: peak VDDD current at the release, which charges the decoupling of VDDC
 .meas tran pd_supply_na find par('abs(i(vddd))*1e9') at=1n
 .meas tran vddc_sleep_mv find par('v(vddc)*1e3') at=1n
 .meas tran pd_fall when v(pd)={vddd/2} fall=1
@@ -62,6 +63,7 @@ covf overflow 0 100f
 .meas tran wake_ns param='(pdc_fall-pd_fall)*1e9'
 .meas tran vddc_at_wake find v(vddc) when v(pdc)={vddd/2} fall=1
 .meas tran vddc_at_wake_pct param='vddc_at_wake/vddd*100'
+.meas tran inrush_ma max par('abs(i(vddd))*1e3') from={release} to={release+50n}
 .meas tran vddc_min_v min v(vddc) from={release+50n} to={tend}
 .meas tran supply_drop_mv param='(vddd-vddc_min_v)*1e3'
 .end

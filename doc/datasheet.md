@@ -37,8 +37,8 @@ PD TEST XCLAMP_N ZRESET_N HRESET_N RFOPEN ARM HOLD RUNDOWN <--lvlup-- [ iceslope
 | START | digital in | starts a window on its rising edge (synchronised) |
 | CLK | digital in | 50 MHz conversion clock |
 | RST_N | digital in | asynchronous reset, active low |
-| CODE[7:0] | digital out | result, valid with READY until the next START or PD |
-| READY | digital out | conversion done |
+| CODE[7:0] | digital out | result, valid with READY until the next START or PD; low in PD |
+| READY | digital out | conversion done; low in PD |
 | OVERFLOW | digital out | no comparator trip within 255 counts; CODE reads 255 |
 
 All digital pins are at VDDD levels.
@@ -174,7 +174,7 @@ A window runs in 20 ns cycles of CLK from the third clock edge after START rises
 A TEST window keeps the Z reset closed until TRACK, opens Rf for TRACK, and closes the Z reset
 again at HOLD. The tester steps INJ down by 1 V 2 us after START; the held peak then stands for
 the injected charge against Cf, within the inject_error row. START is ignored while a window runs
-and while PD is high.
+and while PD is high, but a START still high at the PD release starts the wake window.
 
 ## Transimpedance and noise
 
@@ -216,25 +216,29 @@ devices. Lowering it means larger output and sink devices, which load X and Z.
 ## Power-down and wake
 
 PD cuts every branch of the analog blocks, closes the X, Z and HOLDC clamps to VREF and takes CMP
-low. The controller enters SLEEP asynchronously, so CLK can stop at once; CLK must be held low
-while PD is high, which is the condition of the power-down current row. A window started at the
-PD release is the wake case: the bias settles within the CLAMP phase and READY comes within the
-wake_ready_time row. The Z null runs again through CLAMP after the release, so the first window
-after a long sleep reads up to the wake_code_error figure above the settled code at ss_cold.
+low. The controller's supply (VDDC) is cut from VDDD by a thick-oxide switch in the ctrlpower
+cell, and every controller output is clamped low, so the level shifter inputs and the clamp
+lines sit at their power-down levels and CODE, READY and OVERFLOW read 0. The code of the last
+window is lost. CLK must be held low while PD is high, which is the condition of the power-down
+current row.
+
+At the release, ctrlpower turns the switch on over a few ns and holds the controller in its
+reset until VDDC has finished its ramp (controller_wake_time and controller_wake_supply rows).
+CLK may start at the release, since the controller ignores the edges before that. A START that
+rises with the release, or is held high across it, starts the wake window. The bias settles
+within the CLAMP phase and READY comes within the wake_ready_time row. The Z null runs again
+through CLAMP after the release, so the first window after a long sleep reads up to the
+wake_code_error figure above the settled code at ss_cold.
 
 | Current at ff_hot, PD high, CLK low | Value | Source |
 |---|---|---|
-| VDDA | 4.3 nA | power bench, extracted |
-| VDDD, level shifters and buffers | 50 nA | power bench, extracted |
-| IBIAS pin | 0.1 nA | power bench, extracted |
-| VDDD, synthesised controller | 1.39 uA | controller_leakage bench, kit cells |
+| VDDA | {{PD_VDDA}} | power bench, extracted |
+| VDDD, level shifters, buffers and the controller behind its switch | {{PD_VDDD}} | power bench, extracted |
+| IBIAS pin | {{PD_IBIAS}} | power bench, extracted |
+| VDDD, the controller alone behind its switch | {{PD_CTRL}} | controller_leakage bench, kit cells |
 
-The power-down row counts the first three (0.054 uA). The controller on kit cells leaks
-1.39 uA at ff_hot (28 nA at tt, 1.8 nA at ss_cold), which is above its 0.5 uA share of the
-power-down budget; with it, the power-down current at ff_hot is about 1.44 uA, over the 1 uA
-limit. Cutting the controller's VDDD in PD behind isolation at the level shifter inputs is
-the planned fix and is not built, so this stands as an open item. Because the clamp and reset
-lines are active low, an unpowered controller already leaves every clamp closed.
+The power-down row sums the first three. The switched supply has about 13 pF of decoupling,
+which VDDD charges at the release with a peak of {{INRUSH}} (controller_supply bench, {{INRUSH_RUN}}).
 
 ## Layout
 
@@ -275,4 +279,3 @@ figures, and doc/failures.md gives the attempts.
   not settled in the first window after a wake.
 - null_residual and null_wake_residual (project rows): the Z current left by the null reaches
   53 nA over mismatch at tt and 56 nA after a wake at ss_cold, against an aim of 30 nA.
-- The controller's power-down leakage (above), which the power-down row does not yet count.

@@ -27,16 +27,26 @@ block runs (13.6 ns and 2.9 ns) it read 1.6 LSB above the model at 18 pC, agains
 equations, and the codes sit 0.1 to 1.0 LSB below it, which is the truncation of the count.
 
 **Controller leakage.** The synthesised controller (229 kit cells, 1.2 V thin-oxide devices)
-draws 1.39 uA from VDDD at ff_hot in power-down with CLK low, against its 0.5 uA share of the
-1 uA power-down budget (28 nA at tt, 1.8 nA at ss_cold, controller_leakage bench). The power
-bench could not show it: with the kit-cell controller beside the channel, the transient did not
-finish in 10 minutes at ff_hot, and clocked at 50 MHz the kit cells stopped with 'timestep too
-small'. The fix that the architecture plans, cutting VDDD of the controller in PD behind
-isolation at the level shifter inputs, is not built; the row stays open. A power bench with the
-kit-cell controller beside the channel and the d_cosim controller running the window (branch
-i7-flow, commit e83d7c4, not merged) finished in 17 minutes at ff_hot with a 30-minute limit and
-read 1.404 uA in power-down, 1.350 uA of it the controller's. The flip-flops (33 dfrbpq_1, about
-20 nA each) leak half of it, and the routed netlist of the flow leaks 1.71 uA at ff_hot.
+drew 1.39 uA from VDDD at ff_hot in power-down with CLK low, against its 0.5 uA share of the
+1 uA power-down budget (28 nA at tt, 1.8 nA at ss_cold, controller_leakage bench on 1e46e2e).
+The flip-flops (33 dfrbpq_1, about 20 nA each) leaked half of it. A power bench with the kit-cell
+controller clocked beside the channel stopped with 'timestep too small', and with CLK low it did
+not finish in 10 minutes at ff_hot. The fix is the one the architecture plans: the ctrlpower cell
+cuts the controller's supply (VDDC) from VDDD in PD with a thick-oxide PMOS switch and holds every
+controller output low with an NMOS clamp, so the level shifter inputs never float. The controller
+then leaks 17.5 nA at ff_hot behind the switch (controller_leakage bench, `signoff sim` on
+0b48ea5). The power bench carries a kit-cell copy of the controller on VDDC with CLK held low
+beside the d_cosim controller, which runs the window, and counts the controller in pd_current.
+It took 15 minutes at ff_hot, so its limit went from 10 to 30 minutes.
+
+**Controller supply droop.** The first switch (100 um) had about 180 ohm at tt and nothing but
+100 fF of route on VDDC. Clocked at 50 MHz, each CLK edge drew 0.65 mA and pulled VDDC down by
+120 mV at tt (190 mV over a wake window), below the kit's 1.08 V slow corner that the flow times.
+The switch went to 300 um and VDDC got about 13 pF of MOS decoupling, which leaves a droop near
+30 mV. The decoupling charges at wake, so the switch gate now falls over a few ns to keep the
+inrush near 3 mA, and a trial with that soft start let PDC fall when VDDC was only at 60 % of
+VDDD at tt, because the rail sense trips a PMOS threshold below VDDD. A slow stage after the sense
+now holds PDC high until the ramp has finished (controller_supply bench).
 
 ## Frontend
 
