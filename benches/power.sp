@@ -1,6 +1,5 @@
-Iceslope supply currents: power-down with CLK low, then one active window
+Iceslope supply currents: power-down with CLK low, then one active window, with the d_cosim controller
 .include ../spice/iceslope_afe.spice
-.include ../build/ctrl/iceslope_ctrl.spice
 .include rig.inc
 * for the tester pin at rest
 .include channel_rig.inc
@@ -27,37 +26,24 @@ rclk clk_src ctl_clk 50
 * would leave the synchronisers unknown until the clock runs.
 vrst rst_src 0 pwl(0 {vddd} 20n {vddd} 21n 0 0.3u 0 0.301u {vddd})
 rrst rst_src ctl_rst_n 50
-* The run starts awake and goes to sleep at once, as in the wake bench, so that the operating
-* point converges at -20 C too.
+* The analog starts awake and goes to sleep at once, as in the wake bench, so that the operating
+* point converges at -20 C too. The controller's supply switch starts in PD, so that its switched
+* supply begins where a long sleep leaves it, and both wake together.
 vpd pd_src 0 pwl(0 0 0.1u 0 0.102u {vddd} {release} {vddd} {release+2n} 0)
-rpd pd_src pd 50
+rpd pd_src pd_afe 50
+vpdctl pd_ctl_src 0 pwl(0 {vddd} {release} {vddd} {release+2n} 0)
+rpdctl pd_ctl_src pd 50
 vstart start_src 0 pwl(0 0 {start} 0 {start+2n} {vddd} {start+100n} {vddd} {start+102n} 0)
 rstart start_src ctl_start 50
 vtest test_src 0 0
 rtest test_src test 50
 
 * CHANNEL
-* As the channel of the other benches, laid out flat so that the kit-cell controller below can sit
-* on the switched supply vddc.
-xafe vdda vddd 0 xin vref ibias inj pd test xclamp_n zreset_n hreset_n rfopen arm hold rundown cmp iceslope_afe
+* As the channel of the other benches, laid out flat so that the analog and the controller's
+* switch can take PD from their own sources.
+xafe vdda vddd 0 xin vref ibias inj pd_afe test xclamp_n zreset_n hreset_n rfopen arm hold rundown cmp iceslope_afe
 .include controller.inc
 bready ready_level 0 v=v(ready)/{vddd}
-
-* CONTROLLER ON KIT CELLS
-* The synthesised controller on the switched supply, for its share of the power-down current:
-* d_cosim runs the window and draws no supply current. Its clock is held low throughout, as in
-* power-down, so after the release it waits in IDLE; its outputs drive only their own wire loads.
-vclk_cells clk_cells 0 0
-xctlcells pdc test ctl_start clk_cells ctl_rst_n cmp
-+ k_xclamp_n k_zreset_n k_hreset_n k_rfopen k_arm k_hold k_rundown
-+ k_code7 k_code6 k_code5 k_code4 k_code3 k_code2 k_code1 k_code0 k_ready k_overflow vddc 0 iceslope_ctrl
-xwk1 k_xclamp_n 0 cparasitic C=20f
-xwk2 k_zreset_n 0 cparasitic C=20f
-xwk3 k_hreset_n 0 cparasitic C=20f
-xwk4 k_rfopen 0 cparasitic C=20f
-xwk5 k_arm 0 cparasitic C=20f
-xwk6 k_hold 0 cparasitic C=20f
-xwk7 k_rundown 0 cparasitic C=20f
 
 .save i(vdda) i(vddd) i(vibias) v(ready_level) v(vddc) v(pdc)
 .tran 5n {start+9.5u}
@@ -66,7 +52,7 @@ xwk7 k_rundown 0 cparasitic C=20f
 .meas tran pd_vdda avg par('abs(i(vdda))') from={release-1u} to={release-10n}
 .meas tran pd_vddd avg par('abs(i(vddd))') from={release-1u} to={release-10n}
 .meas tran pd_ibias avg par('abs(i(vibias))') from={release-1u} to={release-10n}
-.meas tran pd_current_ua param='(pd_vdda+pd_vddd+pd_ibias)*1e6'
+.meas tran pd_channel_ua param='(pd_vdda+pd_vddd+pd_ibias)*1e6'
 .meas tran active_current_ma avg par('abs(i(vdda))*1e3') from={start} to={start+9u}
 .meas tran ready_edge when v(ready_level)=0.5 rise=1
 .meas tran first_ready_us param='(ready_edge-start)*1e6'

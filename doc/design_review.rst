@@ -43,10 +43,9 @@ it. Rows that are still unmet stand in ``signoff/pending`` with their best figur
        `signoff sim` on 1e46e2e: 1.39 uA at ff_hot, 28 nA at tt, 1.8 nA at ss_cold, so the case
        held. The ctrlpower cell now cuts the controller's supply in PD and clamps its outputs
        low, as the architecture planned. The same bench on 0b48ea5 reads 17.5 nA at ff_hot,
-       0.55 nA at tt and 0.042 nA at ss_cold. The power bench carries a kit-cell copy of the
-       controller on the switched supply and reads 0.052 uA in power-down at ff_hot with it
-       (`signoff sim` on the cell of 0b48ea5 before its switch was widened). The
-       controller_supply bench holds the switch's wake and droop at every corner.
+       0.55 nA at tt and 0.042 nA at ss_cold. The power bench adds the kit-cell controller,
+       held in power-down behind ctrlpower in a run of its own, to pd_current ({{R3_RUN}}).
+       The controller_supply bench holds the switch's wake and droop at every corner.
    * - R4
      - 18 pC at ss_cold with every offset at its sub-budget reaches 255 and overflows.
      - fails a row
@@ -289,11 +288,11 @@ with the switch, PD in mid-window, or the routed controller netlist.
      - Three rows on its figures at every corner, with the bench cut to 20 clocks.
      - controller_supply rows in the CI run
    * - P4
-     - The power bench with the kit-cell controller took 15 minutes at ff_hot against its
-       10-minute limit.
-     - The limit is 30 minutes. The kit-cell copy stays in the bench, because the power-down
-       row must count the controller.
-     - power bench at every corner in the CI run
+     - The power bench with a kit-cell copy of the controller took 15 minutes at ff_hot
+       against its 10-minute limit, and did not finish in 30 minutes at ss_cold.
+     - The kit-cell controller is held in power-down in a run of its own beside the channel's
+       window, and the power bench adds its current to pd_current.
+     - power bench at every corner ({{P4_RUN}})
    * - P5
      - A START held high across the PD release now starts a window, while the datasheet said
        START is ignored while PD is high.

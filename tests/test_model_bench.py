@@ -83,3 +83,15 @@ def test_flatten_of_a_missing_include_fails(tmp_path):
     (tmp_path / "deck.sp").write_text("title\n.include gone.inc\n.end\n")
     with pytest.raises(OSError):
         model_bench.flatten(tmp_path / "deck.sp")
+
+
+def test_an_average_measure_is_read_without_its_interval():
+    text = "pd_vdda             =  1.307936e-09 from=  2.000000e-06 to=  2.991040e-06\n"
+    text += "pd_channel_ua       =  1.36364e-03\n"
+    values = model_bench.read_values(text)
+    assert values == {"pd_vdda": pytest.approx(1.307936e-09), "pd_channel_ua": pytest.approx(1.36364e-03)}
+
+
+def test_a_failed_measure_gives_no_value():
+    values = model_bench.read_values("pd_vdda = failed\n")
+    assert values == {}

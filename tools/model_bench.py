@@ -30,7 +30,8 @@ PARAMETERS = [
     ("cmp_delay_ns", "cmp_delay", 1e-9),
 ]
 
-VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+# An average measure prints its interval after the value.
+VALUE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?:\s+from=.*)?\s*$")
 WINDOW = re.compile(r"^window (\d+) charge_pc (\S+) code (\d+) ready ([01]) overflow ([01])$")
 
 

@@ -17,6 +17,7 @@ INJ --Cinj--TEST+                  |                         +--[ rundown ] 1 uA
 IBIAS --[ bias ]-- VBN VBNC VBP VBPC to every block                                           |
 PD TEST XCLAMP_N ZRESET_N HRESET_N RFOPEN ARM HOLD RUNDOWN <--lvlup-- [ iceslope_ctrl ] <-----+
                                                                        --> CODE[7:0] READY OVERFLOW
+VDDD --[ ctrlpower ]-- VDDC of iceslope_ctrl, cut in PD, with its outputs clamped low
 ```
 
 ## Results

@@ -232,12 +232,12 @@ wake_code_error figure above the settled code at ss_cold.
 
 | Current at ff_hot, PD high, CLK low | Value | Source |
 |---|---|---|
-| VDDA | {{PD_VDDA}} | power bench, extracted |
-| VDDD, level shifters, buffers and the controller behind its switch | {{PD_VDDD}} | power bench, extracted |
-| IBIAS pin | {{PD_IBIAS}} | power bench, extracted |
-| VDDD, the controller alone behind its switch | {{PD_CTRL}} | controller_leakage bench, kit cells |
+| VDDA | {{PD_VDDA}} | power bench, channel run, extracted |
+| VDDD, level shifters, output buffers and ctrlpower | {{PD_VDDD}} | power bench, channel run, extracted |
+| IBIAS pin | {{PD_IBIAS}} | power bench, channel run, extracted |
+| VDDD, the synthesised controller behind its switch | {{PD_CTRL}} | power bench, kit-cell controller run |
 
-The power-down row sums the first three. The switched supply has about 13 pF of decoupling,
+The power-down row sums the four. The switched supply has about 13 pF of decoupling,
 which VDDD charges at the release with a peak of {{INRUSH}} (controller_supply bench, {{INRUSH_RUN}}).
 
 ## Layout

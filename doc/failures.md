@@ -35,9 +35,12 @@ not finish in 10 minutes at ff_hot. The fix is the one the architecture plans: t
 cuts the controller's supply (VDDC) from VDDD in PD with a thick-oxide PMOS switch and holds every
 controller output low with an NMOS clamp, so the level shifter inputs never float. The controller
 then leaks 17.5 nA at ff_hot behind the switch (controller_leakage bench, `signoff sim` on
-0b48ea5). The power bench carries a kit-cell copy of the controller on VDDC with CLK held low
-beside the d_cosim controller, which runs the window, and counts the controller in pd_current.
-It took 15 minutes at ff_hot, so its limit went from 10 to 30 minutes.
+0b48ea5). A kit-cell copy of the controller beside the d_cosim controller in the power bench
+made the transient take 15 minutes at ff_hot and more than 30 minutes at ss_cold, because it
+multiplies the device count by four while nothing in it moves. The power bench is now a command
+that runs the channel's window with the d_cosim controller and, beside it, the kit-cell
+controller held in power-down behind ctrlpower (an operating point), and adds the current that
+the switch passes to the controller to pd_current.
 
 **Controller supply droop.** The first switch (100 um) had about 180 ohm at tt and nothing but
 100 fF of route on VDDC. Clocked at 50 MHz, each CLK edge drew 0.65 mA and pulled VDDC down by
