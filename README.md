@@ -22,13 +22,16 @@ VDDD --[ ctrlpower ]-- VDDC of iceslope_ctrl, cut in PD, with its outputs clampe
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit c8ba391 (2026-12-24, 36 minutes
+The figures below come from `.ci/run` on a clean clone of commit {{CI}} ({{CI_DATE}}, {{CI_MIN}} minutes
 of wall time, empty HOME, shared beside it). The front end is its drawn layout with extracted
-capacitance (parasitics "c"), and the other cells are their schematics, at the three corners of
-the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot (3.6 V,
-85 C, bcs passives). Where two figures stand they are Cd 2 / 40 pF. signoff/frontend.toml ended
-SIGNOFF PASS (DRC, LVS, the rule script and the transimpedance of the front end alone), and
-signoff/iceslope.toml ended SIGNOFF OPEN: every row that failed is in `signoff/pending`.
+capacitance (parasitics "c"), and the other analog cells are their schematics, at the three
+corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot
+(3.6 V, 85 C, bcs passives). The controller rows come from the kit-cell netlist of the
+synthesised controller (leakage and supply switch), from Icarus (controller bench and reset
+test) and from the routed flow. Where two figures stand they are Cd 2 / 40 pF.
+signoff/frontend.toml ended SIGNOFF PASS (DRC, LVS, the rule script and the transimpedance of the
+front end alone), and signoff/iceslope.toml ended SIGNOFF OPEN: every row that failed is in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -43,9 +46,9 @@ signoff/iceslope.toml ended SIGNOFF OPEN: every row that failed is in `signoff/p
 | Peak detector phase margin (deg) | at least 45 | 54.4 | 56.7 | 52.9 | met |
 | Test injection error (%) | at most 3 | 0.46 / 0.29 | 0.29 / 0.46 | 0.96 / 0.81 | met |
 | Test injection error, 10 mismatch samples (%) | at most 3 | 0.20 to 1.09 | | | met |
-| Wake code error (LSB) | at most 1 | 0 | 2 | 0 | missed at ss_cold, pending |
+| Wake code error (LSB) | at most 1 | 0 | 1 | 0 | met, with no margin at ss_cold |
 | Wake ready time (us) | at most 10 | 8.05 | 8.29 | 7.79 | met |
-| Power-down current (uA) | at most 1 at ff_hot | 0.0024 | 0.0014 | 0.054 | met, without the controller's leakage |
+| Power-down current (uA) | at most 1 at ff_hot | 0.0023 | 0.0014 | 0.033 | met, the controller included |
 | Active VDDA current (mA) | at most 0.6 at tt | 0.463 | 0.453 | 0.471 | met |
 | Rundown current against a tenth of IBIAS (%) | -3 to 3 | 0.34 | 0.64 | 0.33 | met |
 | Z null phase margin (deg) | at least 45 | 56.1 | 56.4 | 56.5 | met |
@@ -55,7 +58,18 @@ signoff/iceslope.toml ended SIGNOFF OPEN: every row that failed is in `signoff/p
 | Z residual, first window after wake (nA) | at most 30 | 4.2 | 55.7 | 2.7 | missed at ss_cold, pending |
 | Z residual 7.8 us after the hold (nA) | at most 30 at ff_hot | | | 2.5 | met |
 | Channel range, 8 mismatch samples: empty / 1 pC / 18 pC | 0 to 6 / above 0 / no OVERFLOW | 3 to 5 / 11 to 13 LSB above / none | | | met |
-| Model agreement, controller bench, reset test, flow | | | | | not built yet, pending |
+| Model against transistors, six charges (LSB) | at most 2 at tt | 1 | | | met |
+| Model LSB (fC) and empty code (LSB) | 74.2 to 82.0, 0 to 6 | 80.5, 4 | | | met |
+| Controller bench failures, reset unknowns | 0, 0 | 0, 0 | | | met (Icarus) |
+| Controller setup and hold slack (ns), route violations | at least 0, 0 | {{FLOW}} | | | {{FLOW_STATUS}} |
+| Controller leakage behind its switch, PD, CLK low (nA) | at most 500 | 0.55 | 0.042 | 17.5 | met |
+| Controller supply droop at 50 MHz (mV) | at most 50 | 27.8 | 22.7 | 40.8 | met |
+| Controller supply at its release (% of VDDD) | at least 90 | 97.0 | 92.5 | 98.3 | met |
+| Controller release after PD falls (ns) | at most 20 | 7.2 | 10.3 | 6.2 | met |
+
+The controller testbench (`make rtl-test`) prints 67 passed, 0 failed and 1 listed miss: the case
+"START held across PD release is ignored" fails since PD clears the START synchroniser, and it
+stays listed beside the check that such a START starts the wake window.
 
 ## Use
 

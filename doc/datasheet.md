@@ -230,15 +230,15 @@ within the CLAMP phase and READY comes within the wake_ready_time row. The Z nul
 through CLAMP after the release, so the first window after a long sleep reads up to the
 wake_code_error figure above the settled code at ss_cold.
 
-| Current at ff_hot, PD high, CLK low | Value | Source |
+| Current at ff_hot, PD high, CLK low ({{CIRUN}}) | Value | Source |
 |---|---|---|
-| VDDA | {{PD_VDDA}} | power bench, channel run, extracted |
-| VDDD, level shifters, output buffers and ctrlpower | {{PD_VDDD}} | power bench, channel run, extracted |
-| IBIAS pin | {{PD_IBIAS}} | power bench, channel run, extracted |
-| VDDD, the synthesised controller behind its switch | {{PD_CTRL}} | power bench, kit-cell controller run |
+| VDDA | 4.3 nA | power bench, channel run, extracted |
+| VDDD, level shifters, output buffers and ctrlpower | 25.9 nA | power bench, channel run, extracted |
+| IBIAS pin | 0.1 nA | power bench, channel run, extracted |
+| VDDD, the synthesised controller behind its switch | 3.0 nA | power bench, kit-cell controller run |
 
 The power-down row sums the four. The switched supply has about 13 pF of decoupling,
-which VDDD charges at the release with a peak of {{INRUSH}} (controller_supply bench, {{INRUSH_RUN}}).
+which VDDD charges at the release with a peak of 1.5 mA at ss_cold, 3.4 mA at tt and 5.5 mA at ff_hot (controller_supply bench).
 
 ## Layout
 

@@ -42,6 +42,11 @@ that runs the channel's window with the d_cosim controller and, beside it, the k
 controller held in power-down behind ctrlpower (an operating point), and adds the current that
 the switch passes to the controller to pd_current.
 
+**Flow time-out.** With the synchronisers cleared by PD, the flow took 5.6 minutes alone, most
+of it in the detailed router, against the flow bench's 5 minutes. In the CI run of 2dd0ed6,
+beside eight ngspice runs, the router had not finished after 15 minutes (the time-out with
+sign-off's patience). The bench's limit is now 15 minutes.
+
 **Controller supply droop.** The first switch (100 um) had about 180 ohm at tt and nothing but
 100 fF of route on VDDC. Clocked at 50 MHz, each CLK edge drew 0.65 mA and pulled VDDC down by
 120 mV at tt (190 mV over a wake window), below the kit's 1.08 V slow corner that the flow times.
@@ -161,7 +166,11 @@ through Rz, is still 3.5 mV short when ZRESET falls, so the held gate follows it
 hold. The wake bench on the extracted front end reads 239 against a settled 237 at ss_cold
 (wake_code_error 2 LSB, open) and 0 LSB at tt and ff_hot. Two more tries, on null_wake only,
 made it worse: the X clamp opened 0.2 us earlier (242 nA, less preset time) and a replica at
-4 uA a unit (84 nA).
+4 uA a unit (84 nA). After the controller's supply switch was built, the wake bench reads 238
+against 237 at ss_cold (wake_code_error 1 LSB, met with no margin, {{CIRUN}}). The switch
+releases the controller about 10 ns after PD there, which can move the window by one clock; no
+run has separated that from other causes. null_wake_residual still reads 55.7 nA at ss_cold in
+that run.
 
 **X loop on the drawn front end.** The first extracted run read 23.3 to 44.3 degrees in
 loop_ccii. The wiring adds about 200 fF to each of the gain, gate, mirror and pair drain nodes,
