@@ -44,7 +44,7 @@ it. Rows that are still unmet stand in ``signoff/pending`` with their best figur
        held. The ctrlpower cell now cuts the controller's supply in PD and clamps its outputs
        low, as the architecture planned. The same bench on 0b48ea5 reads 17.5 nA at ff_hot,
        0.55 nA at tt and 0.042 nA at ss_cold. The power bench adds the kit-cell controller,
-       held in power-down behind ctrlpower in a run of its own, to pd_current. In {{CIRUN}}
+       held in power-down behind ctrlpower in a run of its own, to pd_current. In the CI run of afc67ec
        it reads 0.033 uA at ff_hot, 3.0 nA of it the controller's. The controller_supply
        bench holds the switch's wake and droop at every corner.
    * - R4
@@ -293,7 +293,7 @@ with the switch, PD in mid-window, or the routed controller netlist.
        against its 10-minute limit, and did not finish in 30 minutes at ss_cold.
      - The kit-cell controller is held in power-down in a run of its own beside the channel's
        window, and the power bench adds its current to pd_current.
-     - power bench at every corner, about 3 minutes a corner in {{CIRUN}}
+     - power bench at every corner, about 3 minutes a corner in the CI run of afc67ec
    * - P5
      - A START held high across the PD release now starts a window, while the datasheet said
        START is ignored while PD is high.

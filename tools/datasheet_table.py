@@ -10,7 +10,7 @@ from pathlib import Path
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 BEGIN = "<!-- electrical table: written by tools/datasheet_table.py -->"
 END = "<!-- end of electrical table -->"
-COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "flow layout", "rules": "layout", "power": "extracted"}
+COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "flow layout", "rules": "layout", "power": "extracted", "model_parameters": "model"}
 
 
 def rows_of(config):

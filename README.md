@@ -22,7 +22,7 @@ VDDD --[ ctrlpower ]-- VDDC of iceslope_ctrl, cut in PD, with its outputs clampe
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit {{CI}} ({{CI_DATE}}, {{CI_MIN}} minutes
+The figures below come from `.ci/run` on a clean clone of commit afc67ec (2026-12-25, 54 minutes
 of wall time, empty HOME, shared beside it). The front end is its drawn layout with extracted
 capacitance (parasitics "c"), and the other analog cells are their schematics, at the three
 corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot
@@ -61,7 +61,7 @@ front end alone), and signoff/iceslope.toml ended SIGNOFF OPEN: every row that f
 | Model against transistors, six charges (LSB) | at most 2 at tt | 1 | | | met |
 | Model LSB (fC) and empty code (LSB) | 74.2 to 82.0, 0 to 6 | 80.5, 4 | | | met |
 | Controller bench failures, reset unknowns | 0, 0 | 0, 0 | | | met (Icarus) |
-| Controller setup and hold slack (ns), route violations | at least 0, 0 | {{FLOW}} | | | {{FLOW_STATUS}} |
+| Controller setup and hold slack (ns), route violations | at least 0, 0 | 12.66, 0.125, 0 | | | met (slow and fast kit corners) |
 | Controller leakage behind its switch, PD, CLK low (nA) | at most 500 | 0.55 | 0.042 | 17.5 | met |
 | Controller supply droop at 50 MHz (mV) | at most 50 | 27.8 | 22.7 | 40.8 | met |
 | Controller supply at its release (% of VDDD) | at least 90 | 97.0 | 92.5 | 98.3 | met |

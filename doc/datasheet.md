@@ -74,7 +74,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 <!-- electrical table: written by tools/datasheet_table.py -->
 
-Figures from the CI run of c8ba391. Where a corner gives several figures (Cd 2 and 40 pF), their range is shown.
+Figures from the CI run of afc67ec. Where a corner gives several figures (Cd 2 and 40 pF), their range is shown.
 
 | Row | Name | Limit | Unit | tt | ss_cold | ff_hot | Min | Max | Mismatch samples | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -88,20 +88,32 @@ Figures from the CI run of c8ba391. Where a corner gives several figures (Cd 2 a
 | Code INL over six charges from the corner's least-squares line | inl | min 0, max 1.5 | LSB | 0 | 0.448 | 0.448 to 0.476 | 0 | 0.476 |  | extracted |
 | Change of the full-scale code from Cd 2 to 40 pF | fullscale_cd_shift | min 0, max 2 | LSB | 0 | 0 | 0 | 0 | 0 |  | extracted |
 | Phase margin of the peak detector loop while tracking | peakhold_phase_margin | min 45 | deg | 54.4 | 56.7 | 52.9 | 52.9 | 56.7 |  | schematic |
-| Held peak in test mode against Vstep Cinj/Cf (Cd 2 and 40 pF) | inject_error | min 0, max 3 | % | 0.288 to 0.459 | 0.289 to 0.464 | 0.813 to 0.958 | 0.288 | 0.958 |  | extracted |
-| Held peak in test mode against Vstep Cinj/Cf over mismatch samples | inject_error_mismatch | min 0, max 3 | % |  |  |  | 0.203 | 1.09 | 0.203 to 1.09 (10) | extracted |
-| Code of a charge 2 us after PD release against the settled code | wake_code_error | min 0, max 1 | LSB | 0 | 2 | 0 | 0 | 2 |  | extracted |
+| Held peak in test mode against Vstep Cinj/Cf (Cd 2 and 40 pF) | inject_error | min 0, max 3 | % | 0.29 to 0.46 | 0.289 to 0.464 | 0.813 to 0.958 | 0.289 | 0.958 |  | extracted |
+| Held peak in test mode against Vstep Cinj/Cf over mismatch samples | inject_error_mismatch | min 0, max 3 | % |  |  |  | 0.203 | 1.08 | 0.203 to 1.08 (10) | extracted |
+| Code of a charge 2 us after PD release against the settled code | wake_code_error | min 0, max 1 | LSB | 0 | 1 | 0 | 0 | 1 |  | extracted |
 | Time from PD release to ready for a charge 2 us after release | wake_ready_time | min 0, max 10 | us | 8.05 | 8.29 | 7.79 | 7.79 | 8.29 |  | extracted |
-| Power-down current into VDDA, VDDD and IBIAS at 85 C, fast corner | pd_current | min 0, max 1 | uA |  |  | 0.0543 | 0.0543 | 0.0543 |  | extracted |
+| Power-down current into VDDA, VDDD and IBIAS at 85 C, fast corner | pd_current | min 0, max 1 | uA |  |  | 0.0332 | 0.0332 | 0.0332 |  | extracted |
 | Active VDDA current at 3.3 V, 27 C, typical | active_current | min 0, max 0.6 | mA | 0.463 |  |  | 0.463 | 0.463 |  | extracted |
+| Largest code difference between the real-number model and the transistors over six charges | model_agreement | min 0, max 2 | LSB | 1 |  |  | 1 | 1 |  | model |
+| Failed checks of the self-checking controller testbench around the model | controller_bench | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | RTL |
+| Outputs unknown after reset in Icarus | controller_reset | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | RTL |
+| Worst setup slack at the slow and fast corners with a 5% derate | controller_setup_slack | min 0 | ns | 12.7 |  |  | 12.7 | 12.7 |  | flow layout |
+| Worst hold slack at the slow and fast corners with a 5% derate | controller_hold_slack | min 0 | ns | 0.125 |  |  | 0.125 | 0.125 |  | flow layout |
+| Violations left after detailed routing of the controller | controller_routing | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | flow layout |
 | Wrong line levels in a TEST window: Z reset closed in ARM, HOLD and RUNDOWN, Rf open only in TRACK, HOLDC reset open from ARM on | test_window_sequence | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | schematic |
-| Held test peak against Vstep Cinj/Cf with a 1 ns INJ edge, so a peak detector overshoot would be held | inject_fast_edge | min 0, max 3 | % | 0.288 to 0.459 | 0.289 to 0.464 | 0.813 to 0.958 | 0.288 | 0.958 |  | extracted |
+| Held test peak against Vstep Cinj/Cf with a 1 ns INJ edge, so a peak detector overshoot would be held | inject_fast_edge | min 0, max 3 | % | 0.29 to 0.46 | 0.289 to 0.464 | 0.813 to 0.958 | 0.289 | 0.958 |  | extracted |
 | Z against VREF at the operating point of the ac bench | ac_operating_point | min -5, max 5 | mV | -0.0389 | -0.029 | -0.0481 | -0.0481 | -0.029 |  | extracted |
 | Z against VREF at the operating point of the noise bench, Cd 2 pF | noise_operating_point | min 0, max 5 | mV | 0.0389 | 0.029 | 0.0481 | 0.029 | 0.0481 |  | extracted |
-| Power-down current into VDDA, VDDD and IBIAS at every corner | pd_current_every_corner | min 0, max 1 | uA | 0.00242 | 0.00136 | 0.0543 | 0.00136 | 0.0543 |  | extracted |
+| Power-down current into VDDA, VDDD and IBIAS at every corner | pd_current_every_corner | min 0, max 1 | uA | 0.0023 | 0.00137 | 0.0332 | 0.00137 | 0.0332 |  | extracted |
 | Active VDDA current at every corner | active_current_every_corner | min 0, max 0.6 | mA | 0.463 | 0.453 | 0.471 | 0.453 | 0.471 |  | extracted |
+| LSB size from the fitted line of six conversions at every corner, where the untrimmed channel moves with Rf and Chold | conversion_gain_every_corner | min 74.2, max 82 | fC | 81 | 77.7 | 85.5 | 77.7 | 85.5 |  | extracted |
+| VDDD current of the synthesised controller behind its supply switch in power-down with CLK low, its share of the power-down budget | controller_pd_leakage | min 0, max 500 | nA |  |  | 17.5 | 17.5 | 17.5 |  | schematic |
+| VDDD current of the synthesised controller behind its supply switch in power-down with CLK low, at every corner | controller_pd_leakage_every_corner | min 0, max 500 | nA | 0.553 | 0.0416 | 17.5 | 0.0416 | 17.5 |  | schematic |
 | Rundown current against a tenth of the bias current, mid-range | rundown_ratio | min -3, max 3 | % | 0.344 | 0.644 | 0.332 | 0.332 | 0.644 |  | schematic |
 | Change of the rundown current over the HOLDC range, which would bend the code line | rundown_compliance | min 0, max 0.2 | % | 0.00506 | 0.00594 | 0.00485 | 0.00485 | 0.00594 |  | schematic |
+| Drop of the controller's switched supply below VDDD while it is clocked at 50 MHz | controller_supply_droop | min 0, max 50 | mV | 27.8 | 22.7 | 40.8 | 22.7 | 40.8 |  | schematic |
+| Switched supply of the controller, in percent of VDDD, when ctrlpower releases the controller's PD | controller_wake_supply | min 90, max 100 | % | 97 | 92.5 | 98.3 | 92.5 | 98.3 |  | schematic |
+| Time from PD falling to the release of the controller's own PD by ctrlpower | controller_wake_time | min 0, max 20 | ns | 7.22 | 10.3 | 6.19 | 6.19 | 10.3 |  | schematic |
 | Code of an empty window over mismatch samples, within the offset table's 0 to 6 | range_zero_code | min 0, max 6 | LSB |  |  |  | 3 | 5 | 3 to 5 (8) | extracted |
 | Code of 1.0 pC above that of the empty window, over mismatch samples | range_low_charge | min 1 | LSB |  |  |  | 11 | 13 | 11 to 13 (8) | extracted |
 | OVERFLOW after 18.0 pC over mismatch samples (0 is clear) | range_full_scale | min 0, max 0.5 |  |  |  |  | 0 | 0 | 0 (8) | extracted |
@@ -112,23 +124,14 @@ Figures from the CI run of c8ba391. Where a corner gives several figures (Cd 2 a
 | Z current left by the null at TRACK and at HOLD | null_residual_corners | min 0, max 30 | nA | 1.51 | 12.2 | 2.65 | 1.51 | 12.2 |  | extracted |
 | Z current left by the null at TRACK and at HOLD of the first window after PD release | null_wake_residual | min 0, max 30 | nA | 4.16 | 55.7 | 2.73 | 2.73 | 55.7 |  | extracted |
 | Z current at the latest end of RUNDOWN, 7.8 us after the null is held | null_held_window | min 0, max 30 | nA |  |  | 2.53 | 2.53 | 2.53 |  | extracted |
+| LSB of the real-number model from six conversions, 78.1 fC within 5%, with its parameters from the block runs | model_lsb | min 74.2, max 82 | fC | 80.5 |  |  | 80.5 | 80.5 |  | model |
+| Code of an empty window in the real-number model, within the offset table's 0 to 6 | model_zero_code | min 0, max 6 | LSB | 4 |  |  | 4 | 4 |  | model |
 | Transimpedance of the extracted front end alone at 1 kHz, 90.3 dBohm within 2 dB (Cd 2 and 40 pF) | frontend_transimpedance_1k | min 88.3, max 92.3 | dBohm | 89.5 | 90.1 | 88.9 | 88.9 | 90.1 |  | extracted |
 | N+ areas outside an NWell farther than 20 um from a substrate tie (LU.b) | rule_lu_b | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
 | Metal1 spacing of 0.22 um beside lines wider than 0.3 um over a run above 1 um | rule_metal1_wide_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
 | Metal2 to Metal5 spacing of 0.24 um beside lines wider than 0.39 um over a run above 1 um | rule_metal2to5_wide_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
 | Metal1 to Metal5 spacing of 0.6 um where width and run both pass 10 um | rule_wide10_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
 | TopMetal2 spacing of 5 um beside lines wider than 5 um over a run above 50 um | rule_topmetal2_wide_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
-| Largest code difference between the real-number model and the transistors over six charges | model_agreement | min 0, max 2 | LSB | | | | | | | not measured in iceslope |
-| Failed checks of the self-checking controller testbench around the model | controller_bench | min 0, max 0 |  | | | | | | | not measured in iceslope |
-| Outputs unknown after reset in Icarus | controller_reset | min 0, max 0 |  | | | | | | | not measured in iceslope |
-| Worst setup slack at the slow and fast corners with a 5% derate | controller_setup_slack | min 0 | ns | | | | | | | not measured in iceslope |
-| Worst hold slack at the slow and fast corners with a 5% derate | controller_hold_slack | min 0 | ns | | | | | | | not measured in iceslope |
-| Violations left after detailed routing of the controller | controller_routing | min 0, max 0 |  | | | | | | | not measured in iceslope |
-| LSB size from the fitted line of six conversions at every corner, where the untrimmed channel moves with Rf and Chold | conversion_gain_every_corner | min 74.2, max 82 | fC | | | | | | | not measured in iceslope |
-| VDDD current of the synthesised controller in power-down with CLK low, its share of the power-down budget | controller_pd_leakage | min 0, max 500 | nA | | | | | | | not measured in iceslope |
-| VDDD current of the synthesised controller in power-down with CLK low, at every corner | controller_pd_leakage_every_corner | min 0, max 500 | nA | | | | | | | not measured in iceslope |
-| LSB of the real-number model from six conversions, 78.1 fC within 5%, with its parameters from the block runs | model_lsb | min 74.2, max 82 | fC | | | | | | | not measured in iceslope |
-| Code of an empty window in the real-number model, within the offset table's 0 to 6 | model_zero_code | min 0, max 6 | LSB | | | | | | | not measured in iceslope |
 
 <!-- end of electrical table -->
 
@@ -138,7 +141,9 @@ Figures from the CI run of c8ba391. Where a corner gives several figures (Cd 2 a
 
 The code grows with the charge at 80.9 fC a count at tt (channel bench of the CI run named above,
 Cd 40 pF). The channel is untrimmed, so the slope moves with Rf and the hold capacitor over the
-corners. The empty window reads 3 to 5, which is the pedestal set at the comparator threshold
+corners: 77.7 fC at ss_cold and 85.5 fC at ff_hot. The specification sets the 74.2 to 82 fC band
+at tt only, and the every-corner row is a stretch row, so ff_hot stands outside the band without
+failing sign-off. The empty window reads 3 to 5, which is the pedestal set at the comparator threshold
 with the offsets of the offset table.
 
 The linearity over the whole range comes from the model, since a transistor run of 1,000 windows
@@ -230,7 +235,7 @@ within the CLAMP phase and READY comes within the wake_ready_time row. The Z nul
 through CLAMP after the release, so the first window after a long sleep reads up to the
 wake_code_error figure above the settled code at ss_cold.
 
-| Current at ff_hot, PD high, CLK low ({{CIRUN}}) | Value | Source |
+| Current at ff_hot, PD high, CLK low (the CI run of afc67ec) | Value | Source |
 |---|---|---|
 | VDDA | 4.3 nA | power bench, channel run, extracted |
 | VDDD, level shifters, output buffers and ctrlpower | 25.9 nA | power bench, channel run, extracted |
@@ -253,18 +258,19 @@ around. The other analog cells are schematics.
 ## Controller
 
 The controller is rtl/iceslope_ctrl.sv: START and CMP synchronisers, a three-flop state
-register, a 7-bit timer and the 8-bit counter. It goes through the kit's stock OpenROAD flow
+register, a 7-bit timer and the 8-bit counter. It runs on VDDC behind the ctrlpower switch
+(Power-down and wake). It goes through the kit's stock OpenROAD flow
 for ihp-sg13g2 by flow/run.sh at 50 MHz, repaired and timed at the kit's slow and fast Liberty
 corners with a 5 % derate (flow bench).
 
 | Figure | Value |
 |---|---|
-| Cells after the flow | 229 |
-| Worst setup slack (slow, fast) | 12.65 ns, 13.33 ns |
-| Worst hold slack (slow, fast) | 0.163 ns, 0.124 ns |
+| Cells after the flow | 231 |
+| Worst setup slack (slow, fast) | 12.66 ns, 13.33 ns |
+| Worst hold slack (slow, fast) | 0.165 ns, 0.125 ns |
 | Violations after detailed routing | 0 |
 
-These come from `signoff sim signoff/iceslope.toml flow` on commit a0627f9. The controller's
+These come from the flow bench in the CI run of afc67ec. The controller's
 own bench runs it around the channel model in Icarus (91 checks: codes across the range, an
 empty window, over-range and the window after it, a TEST window, PD in mid-window and the wake
 after it, START during RUNDOWN), and the reset test checks every output for unknown levels
@@ -275,7 +281,5 @@ after reset in eight input states.
 These rows of the specification are not met; signoff/pending lists them with their best
 figures, and doc/failures.md gives the attempts.
 
-- wake_code_error: 2 LSB at ss_cold (0 at tt and ff_hot) against 1 LSB, because the Z null has
-  not settled in the first window after a wake.
 - null_residual and null_wake_residual (project rows): the Z current left by the null reaches
   53 nA over mismatch at tt and 56 nA after a wake at ss_cold, against an aim of 30 nA.

@@ -167,7 +167,7 @@ hold. The wake bench on the extracted front end reads 239 against a settled 237 
 (wake_code_error 2 LSB, open) and 0 LSB at tt and ff_hot. Two more tries, on null_wake only,
 made it worse: the X clamp opened 0.2 us earlier (242 nA, less preset time) and a replica at
 4 uA a unit (84 nA). After the controller's supply switch was built, the wake bench reads 238
-against 237 at ss_cold (wake_code_error 1 LSB, met with no margin, {{CIRUN}}). The switch
+against 237 at ss_cold (wake_code_error 1 LSB, met with no margin, the CI run of afc67ec). The switch
 releases the controller about 10 ns after PD there, which can move the window by one clock; no
 run has separated that from other causes. null_wake_residual still reads 55.7 nA at ss_cold in
 that run.
