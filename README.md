@@ -45,7 +45,7 @@ front end alone), and signoff/iceslope.toml ended SIGNOFF OPEN: every row that f
 | Full-scale code shift, Cd 2 to 40 pF (LSB) | at most 2 | 0 | 0 | 0 | met |
 | Peak detector phase margin (deg) | at least 45 | 54.4 | 56.7 | 52.9 | met |
 | Test injection error (%) | at most 3 | 0.46 / 0.29 | 0.29 / 0.46 | 0.96 / 0.81 | met |
-| Test injection error, 10 mismatch samples (%) | at most 3 | 0.20 to 1.09 | | | met |
+| Test injection error, 10 mismatch samples (%) | at most 3 | 0.20 to 1.08 | | | met |
 | Wake code error (LSB) | at most 1 | 0 | 1 | 0 | met, with no margin at ss_cold |
 | Wake ready time (us) | at most 10 | 8.05 | 8.29 | 7.79 | met |
 | Power-down current (uA) | at most 1 at ff_hot | 0.0023 | 0.0014 | 0.033 | met, the controller included |
