@@ -4,8 +4,8 @@ The crossings are corners outside the three of the specification, where process,
 temperature and the passives pull against each other. `make crossings` writes a scratch
 configuration (build/crossings.toml) from the locked corners and these crossings, and runs each
 block's short benches there with `signoff sim`, and the channel and inject benches once at
-Cd 40 pF. The front end is the extracted layout in every run. This file is written by
-`tools/crossings_report.py` from the logs of the run of 2026-12-24, and lists every figure that
+Cd 40 pF. The front end is the extracted layout in every run. This file, but for its last
+section, is written by `tools/crossings_report.py` from the logs of the run of 2026-12-24, and lists every figure that
 the benches printed and every row verdict, failures too. A line that ends "and N more" was
 shortened by `signoff sim`; the run folders hold the rest.
 
@@ -239,3 +239,20 @@ Log last written at 21:41 UTC.
 
 - row inject_error, met on the schematic: 0.241632 % (at least 0, at most 3) at ff_cold_high cd=40p; 6 values from 0.24163 to 1.7369
 - row inject_fast_edge, met on the schematic: 0.241632 % (at least 0, at most 3) at ff_cold_high cd=40p; 6 values from 0.24163 to 1.7369
+
+## controller_supply
+
+The controller's supply switch (cell ctrlpower) was built after the run above. Its bench was run
+alone at every crossing on commit 51258ab, with `signoff sim build/crossings.toml
+controller_supply --samples 0 -j 6` after `tools/crossings.py`, on 2026-12-25. Every row holds.
+
+- `controller_supply ss_hot_low: pd_supply_na=0.71166, vddc_sleep_mv=4.4111, pd_fall=1.01e-07, pdc_fall=1.1174e-07, wake_ns=10.739, vddc_at_wake=1.0408, vddc_at_wake_pct=96.368, inrush_ma=1.7846, vddc_min_v=1.0564, supply_drop_mv=23.558`
+- `controller_supply fs_hot_low: pd_supply_na=5.4332, vddc_sleep_mv=0.81436, pd_fall=1.01e-07, pdc_fall=1.1089e-07, wake_ns=9.8922, vddc_at_wake=1.0411, vddc_at_wake_pct=96.4, inrush_ma=2.0798, vddc_min_v=1.0544, supply_drop_mv=25.618`
+- `controller_supply ff_hot_low: pd_supply_na=13.875, vddc_sleep_mv=0.72044, pd_fall=1.01e-07, pdc_fall=1.0963e-07, wake_ns=8.628, vddc_at_wake=1.0635, vddc_at_wake_pct=98.476, inrush_ma=2.9443, vddc_min_v=1.0517, supply_drop_mv=28.325`
+- `controller_supply ff_cold_high: pd_supply_na=1.8461, vddc_sleep_mv=2.2213, pd_fall=1.01e-07, pdc_fall=1.0623e-07, wake_ns=5.2345, vddc_at_wake=1.2869, vddc_at_wake_pct=97.493, inrush_ma=5.9261, vddc_min_v=1.2857, supply_drop_mv=34.312`
+- `controller_supply sf_cold_high: pd_supply_na=0.37221, vddc_sleep_mv=11.935, pd_fall=1.01e-07, pdc_fall=1.0644e-07, wake_ns=5.4431, vddc_at_wake=1.2849, vddc_at_wake_pct=97.339, inrush_ma=5.2661, vddc_min_v=1.2895, supply_drop_mv=30.497`
+- `controller_supply sf_cold_shift: pd_supply_na=0.13969, vddc_sleep_mv=5.5297, pd_fall=1.01e-07, pdc_fall=1.0917e-07, wake_ns=8.1654, vddc_at_wake=1.0436, vddc_at_wake_pct=96.628, inrush_ma=2.4072, vddc_min_v=1.057, supply_drop_mv=22.984`
+
+- row controller_supply_droop, met on the schematic: 34.3118 mV (at least 0, at most 50) at ff_cold_high; 6 values from 22.984 to 34.312
+- row controller_wake_supply, met on the schematic: 98.4758 % (at least 90, at most 100) at ff_hot_low; 6 values from 96.368 to 98.476
+- row controller_wake_time, met on the schematic: 5.23451 ns (at least 0, at most 20) at ff_cold_high; 6 values from 5.2345 to 10.739
