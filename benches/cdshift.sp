@@ -4,8 +4,9 @@ Iceslope full-scale code at Cd 2 pF and 40 pF, two channels side by side
 .include channel_rig.inc
 .include channel_pair.inc
 
-.param q=18p first=2u
-.param tq={first+2u} tread={first+9.5u}
+* A full 255 has READY before 8.7 us after START.
+.param q=18p first=1u
+.param tq={first+2u} tread={first+8.8u}
 
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
@@ -39,7 +40,7 @@ xpair vdda vddd vref pd test ctl_start ctl_clk ctl_rst_n
 + xin_large ibias_large inj_large code_large ready_large ovf_large channel_pair
 
 .save v(code_small) v(code_large) v(ready_small) v(ready_large) v(xpair.xafe_a.holdc) v(xpair.xafe_b.holdc) v(vref)
-.tran 5n {tread+0.2u}
+.tran 5n {tread+50n}
 
 * FIGURES
 .meas tran code_small find v(code_small) at={tread}

@@ -4,7 +4,9 @@ Iceslope test injection: a TEST window with the INJ step against one without
 .include channel_rig.inc
 
 .param cd=40p
-.param period=10u first=2u vstep=1.0 cinj=2p cf=20p
+* The plain window only has to end before the second START, and the run ends once the step
+* window has held its peak, so neither window converts in full.
+.param period=4.2u first=1u vstep=1.0 cinj=2p cf=20p
 .param tstep={first+period+2u}
 
 * SUPPLIES AND REFERENCES
@@ -18,9 +20,8 @@ cdet xin 0 {cd}
 ileak xin 0 10p
 
 * TESTER STEP
-* 1.0 V falling with a 1 ns edge in the second window, back to rest after READY with the Z reset closed.
-vinj inj_src 0 pwl(0 {vdd/2+0.5} {tstep} {vdd/2+0.5} {tstep+1n} {vdd/2+0.5-vstep}
-+ {tstep+7.2u} {vdd/2+0.5-vstep} {tstep+7.3u} {vdd/2+0.5})
+* 1.0 V falling with a 1 ns edge in the second window
+vinj inj_src 0 pwl(0 {vdd/2+0.5} {tstep} {vdd/2+0.5} {tstep+1n} {vdd/2+0.5-vstep})
 rinj inj_src inj 50
 
 * CONTROLLER PINS
@@ -36,13 +37,12 @@ rtest test_src test 50
 xch vdda vddd xin vref ibias inj pd test ctl_start ctl_clk ctl_rst_n code ready_level overflow_level channel
 
 .save v(xch.xafe.holdc) v(xch.xafe.z) v(vref) v(code) v(ready_level)
-.tran 5n {first+2*period}
+.tran 5n {first+period+3.4u}
 
 * FIGURES
 .meas tran held_plain find par('v(xch.xafe.holdc)-v(vref)') at={first+3.3u}
 .meas tran held_step find par('v(xch.xafe.holdc)-v(vref)') at={first+period+3.3u}
-.meas tran code_plain find v(code) at={first+9.5u}
-.meas tran code_step find v(code) at={first+period+9.5u}
+.meas tran code_plain find v(code) at={first+period-50n}
 .meas tran z_plain find par('v(xch.xafe.z)-v(vref)') at={first+3.15u}
 .meas tran z_step find par('v(xch.xafe.z)-v(vref)') at={first+period+3.15u}
 .meas tran z_step_mv param='(z_step-z_plain)*1e3'

@@ -1,6 +1,8 @@
 frontend output noise against detector capacitance
 .include rig.inc
 .param cd=40p
+* Sparse 1.3, because KLU, the solver of the other benches, breaks .noise
+.options sparse
 
 * SUPPLY AND BIAS
 vdda vdda 0 {vdd}

@@ -1,5 +1,7 @@
 frontend operating point, gain, lag, Z null and power-down
 .include ../rig.inc
+* Sparse 1.3, because KLU, the solver of the other benches, breaks .noise
+.options sparse
 
 * Two channels take the detector pulse in a normal window and differ only in Cd, a third sits
 * in power-down, two run TEST windows with and without the INJ step, and one wakes from power-down.
