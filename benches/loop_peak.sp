@@ -42,6 +42,15 @@ xrd vdda 0 vref holdc vbn vbnc vbp vbpc pd_h pd_hb 0 vdda rundown
 xcmp vdda 0 vref holdc cmp vbn vbnc vbp vbpc pd_h pd_hb comparator
 xwire holdc 0 cparasitic C=40f
 isink holdc 0 {charge_current}
+* START
+* Without a start the operating point fails at tt and ss_cold and falls back to a transient one,
+* which leaves VREF short of its 10 us RC. Each value below is near where the node settles: Z at
+* 12.2 uA on Rf, the pair tails a gate-source drop below it, the cascoded drains and the mirror a
+* PMOS drop below VDDA, the comparator railed by its 0.4 V input, the rundown idling into VREF.
+.nodeset v(z)={vdd/2+0.4} v(holdc)={vdd/2+0.4} v(xpk.sense)={vdd}
+.nodeset v(xpk.tail)={vdd/2-0.55} v(xpk.din)={vdd-1.13} v(xpk.dfb)={vdd-1.13} v(xpk.mirror)={vdd-0.75}
+.nodeset v(xcmp.thresh)={vdd/2} v(xcmp.tail)={vdd/2-0.65} v(xcmp.load)={vdd-1.63} v(xcmp.stage1)={vdd}
+.nodeset v(xcmp.stage2)=0 v(cmp)={vdd} v(xrd.s10)=0.7 v(xrd.steer)={vdd/2}
 .ends tracking
 
 * CASES
@@ -49,6 +58,11 @@ isink holdc 0 {charge_current}
 xslow vdda vref vbn vbnc vbp vbpc pd_h pd_hb arm_h arm_hb hold_h hold_hb hreset_h hreset_hb tracking charge_current=0.5u
 xmid vdda vref vbn vbnc vbp vbpc pd_h pd_hb arm_h arm_hb hold_h hold_hb hreset_h hreset_hb tracking charge_current=1.7u
 xfast vdda vref vbn vbnc vbp vbpc pd_h pd_hb arm_h arm_hb hold_h hold_hb hreset_h hreset_hb tracking charge_current=20u
+
+* The charging gate sits a PMOS drop below VDDA that grows with the current, and the bias lines at
+* their diode levels for 10 uA.
+.nodeset v(xslow.xpk.gate)={vdd-0.7} v(xmid.xpk.gate)={vdd-0.75} v(xfast.xpk.gate)={vdd-1.05}
+.nodeset v(vbn)=1.05 v(vbp)={vdd-1.1}
 
 .control
 ac dec 50 10k 3g
