@@ -266,12 +266,12 @@ to eight fingers of 5 um by 0.7 um, which leaves 52.9 degrees or more.
 stepping at tt, ss_cold and sf_cold_shift and fell back to a transient one. That one runs 10 us,
 which leaves VREF at 63 % of its level behind the 100 nF decoupling (0.95 V at ss_cold), so the
 margins of the CI run of afc67ec (54.4 degrees at tt, 56.7 at ss_cold) came from a loop biased
-0.5 V low. A start on z and holdc alone still failed at ss_cold, as did one missing the bias lines
+0.4 to 0.55 V low. A start on z and holdc alone still failed at ss_cold, as did one missing the bias lines
 or the per-case charging gate. The deck now starts every node of the peak detector, the comparator's
 main nodes, the rundown's top and the bias lines near their levels, and converges by Newton alone
 at the three corners and the six crossings. The margin is 51.6 degrees at tt and 52.0 at ss_cold.
 The start has little room at the cold corners: with every value moved by 50 mV, four of the 36
-runs (two solvers, three corners, six crossings) fell back again, so a change to these blocks
+shifted runs (Sparse and KLU, at the corners and crossings) fell back again, so a change to these blocks
 needs the start checked in the logs.
 
 ## Comparator
