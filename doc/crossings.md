@@ -18,7 +18,7 @@ shortened by `signoff sim`; the run folders hold the rest.
 | sf_cold_high | sf | 3.6 V | -20 C | bcs | 1.32 V |
 | sf_cold_shift | sf | 3.6 V | -20 C | typical | 1.08 V |
 
-The run was made on a clean clone of commit c8ba391 with `make crossings JOBS=4`. The ac and frontend_op benches were then run again at every crossing with their decks of commits 93d5bc7 and 3f0a9f1, which give TRIM a start (Design failures, Channel), and their sections hold those runs.
+The run was made on a clean clone of commit c8ba391 with `make crossings JOBS=4`. The ac and frontend_op benches were then run again at every crossing with their decks of commits 93d5bc7 and 3f0a9f1, which give TRIM a start (Design failures, Channel), and loop_peak with its deck of f3a51e0, which starts the peak detector's operating point (Design failures, Peakhold). Their sections hold those runs.
 
 What the run shows:
 
@@ -91,16 +91,16 @@ Log last written at 20:47 UTC.
 
 ## loop_peak
 
-Log last written at 20:47 UTC.
+Log last written at 11:34 UTC on 2026-12-25.
 
-- `loop_peak ss_hot_low: ugf_slow=1.151e+07, ugf_mid=1.5026e+07, ugf_fast=1.7222e+07, phase_slow=-130.95, phase_mid=-120.71, phase_fast=-105.57, pm_deg=49.049, pm_slow_deg=49.049, pm_mid_deg=59.294, pm_fast_deg=74.432, ugf_slow_mhz=11.51, ugf_fast_mhz=17.222`
-- `loop_peak fs_hot_low: ugf_slow=1.0088e+07, ugf_mid=1.3002e+07, ugf_fast=1.4577e+07, phase_slow=-125.94, phase_mid=-116.49, phase_fast=-104.12, pm_deg=54.065, pm_slow_deg=54.065, pm_mid_deg=63.507, pm_fast_deg=75.88, ugf_slow_mhz=10.088, ugf_fast_mhz=14.577`
-- `loop_peak ff_hot_low: ugf_slow=9.6345e+06, ugf_mid=1.2677e+07, ugf_fast=1.4816e+07, phase_slow=-121.91, phase_mid=-114.59, phase_fast=-102.78, pm_deg=58.09, pm_slow_deg=58.09, pm_mid_deg=65.413, pm_fast_deg=77.216, ugf_slow_mhz=9.6345, ugf_fast_mhz=14.816`
+- `loop_peak ss_hot_low: ugf_slow=1.1517e+07, ugf_mid=1.5026e+07, ugf_fast=1.7222e+07, phase_slow=-130.94, phase_mid=-120.71, phase_fast=-105.57, pm_deg=49.063, pm_slow_deg=49.063, pm_mid_deg=59.294, pm_fast_deg=74.433, ugf_slow_mhz=11.517, ugf_fast_mhz=17.222`
+- `loop_peak fs_hot_low: ugf_slow=1.0088e+07, ugf_mid=1.3002e+07, ugf_fast=1.4577e+07, phase_slow=-125.93, phase_mid=-116.49, phase_fast=-104.12, pm_deg=54.065, pm_slow_deg=54.065, pm_mid_deg=63.507, pm_fast_deg=75.88, ugf_slow_mhz=10.088, ugf_fast_mhz=14.577`
+- `loop_peak ff_hot_low: ugf_slow=9.6447e+06, ugf_mid=1.2677e+07, ugf_fast=1.4816e+07, phase_slow=-121.9, phase_mid=-114.59, phase_fast=-102.78, pm_deg=58.105, pm_slow_deg=58.105, pm_mid_deg=65.413, pm_fast_deg=77.216, ugf_slow_mhz=9.6447, ugf_fast_mhz=14.816`
 - `loop_peak ff_cold_high: ugf_slow=1.2631e+07, ugf_mid=1.5755e+07, ugf_fast=1.7982e+07, phase_slow=-125.16, phase_mid=-115.5, phase_fast=-102.36, pm_deg=54.836, pm_slow_deg=54.836, pm_mid_deg=64.504, pm_fast_deg=77.643, ugf_slow_mhz=12.631, ugf_fast_mhz=17.982`
 - `loop_peak sf_cold_high: ugf_slow=1.4427e+07, ugf_mid=1.8237e+07, ugf_fast=2.107e+07, phase_slow=-130.21, phase_mid=-119.71, phase_fast=-104.18, pm_deg=49.79, pm_slow_deg=49.79, pm_mid_deg=60.294, pm_fast_deg=75.817, ugf_slow_mhz=14.427, ugf_fast_mhz=21.07`
-- `loop_peak sf_cold_shift: ugf_slow=1.5476e+07, ugf_mid=1.7294e+07, ugf_fast=1.898e+07, phase_slow=-123.45, phase_mid=-116.1, phase_fast=-102.83, pm_deg=56.549, pm_slow_deg=56.549, pm_mid_deg=63.903, pm_fast_deg=77.168, ugf_slow_mhz=15.476, ugf_fast_mhz=18.98`
+- `loop_peak sf_cold_shift: ugf_slow=1.3376e+07, ugf_mid=1.6728e+07, ugf_fast=1.9097e+07, phase_slow=-127.82, phase_mid=-117.44, phase_fast=-102.86, pm_deg=52.181, pm_slow_deg=52.181, pm_mid_deg=62.559, pm_fast_deg=77.141, ugf_slow_mhz=13.376, ugf_fast_mhz=19.097`
 
-- row peakhold_phase_margin, met on the schematic: 49.0491 deg (at least 45) at ss_hot_low; 6 values from 49.049 to 58.09
+- row peakhold_phase_margin, met on the schematic: 49.0634 deg (at least 45) at ss_hot_low; 6 values from 49.063 to 58.105
 
 ## loop_null
 
