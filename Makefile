@@ -130,6 +130,22 @@ plots: build layout-png
 	signoff sim signoff/iceslope.toml noise --corner tt --samples 0 --schematic --out build/plots/noise_schematic
 	$(PYTHON) tools/plots.py $(CHANNEL_RUNS)
 
+# COLLECTION TIME
+# The model's conversion gain over rectangular pulses from 50 ns to 1 us at its tt parameters, with
+# the two transistor windows of the collection bench beside it. The bench runs here at tt unless
+# COLLECTION_LOG names the run.log of an earlier run.
+COLLECTION_LOG ?=
+.PHONY: collection
+collection: build
+	$(PYTHON) -c "import matplotlib" || $(PYTHON) -m pip install -q -r tools/requirements-plots.txt
+ifeq ($(COLLECTION_LOG),)
+	rm -rf build/collection/bench
+	signoff sim signoff/iceslope.toml collection --corner tt --samples 0 --out build/collection/bench
+	$(PYTHON) tools/collection.py
+else
+	$(PYTHON) tools/collection.py --log $(COLLECTION_LOG)
+endif
+
 # LOGIC BENCH
 # The controller bench around the channel model, then the reset test. The target fails only when
 # a bench can't be built or run or prints no figure, because sign-off judges the figures.

@@ -132,13 +132,15 @@ def finish(process, log):
 
 
 # MODEL
-def run_model(parameters, charges_pc, folder):
+def run_model(parameters, charges_pc, folder, width_ns=400.0):
     charges = folder / "charges.txt"
     charges.write_text("".join(f"{charge:.6f}\n" for charge in charges_pc))
     compiled = folder / "channel_model.vvp"
     subprocess.run(["iverilog", "-g2012", "-s", "channel_model", "-o", str(compiled)]
                    + [str(ROOT / source) for source in MODEL_SOURCES], check=True)
-    result = subprocess.run(["vvp", "-n", str(compiled), f"+charges={charges}"] + plusargs(parameters),
+    # Without parameters the model keeps its own tt values
+    given = plusargs(parameters) if parameters else []
+    result = subprocess.run(["vvp", "-n", str(compiled), f"+charges={charges}", f"+width_ns={width_ns:g}"] + given,
                             capture_output=True, text=True, check=True)
     (folder / "model.log").write_text(result.stdout)
     windows = read_windows(result.stdout)

@@ -6,13 +6,16 @@ module channel_model;
 
   // BENCH TIMING
   // As in the transistor channel bench: START every 10 us from 2 us, the charge 2 us after START
-  // as 400 ns at half amplitude with 5 ns edges, and CODE read 0.5 us before the next START.
+  // as a rectangle of 400 ns at half amplitude with 5 ns edges, and CODE read 0.5 us before the
+  // next START. +width_ns gives another collection time, at most 1 us, since a longer pulse would
+  // still run when TRACK ends.
   localparam real FIRST_NS  = 2000.0;
   localparam real PERIOD_NS = 10000.0;
   localparam real DELAY_NS  = 2000.0;
-  localparam real WIDTH_NS  = 400.0;
   localparam real EDGE_NS   = 5.0;
   localparam int  EDGE_STEPS = 20;
+
+  real width_ns = 400.0;
 
   logic       clk = 1'b0, rst_n = 1'b1, start = 1'b0, pd = 1'b0, test = 1'b0;
   logic       xclamp_n, zreset_n, hreset_n, rfopen, arm, hold, rundown, cmp;
@@ -51,12 +54,12 @@ module channel_model;
   // DETECTOR PULSE
   task automatic pulse(input real charge);
     real amplitude;
-    amplitude = charge / (WIDTH_NS * 1e-9);
+    amplitude = charge / (width_ns * 1e-9);
     for (int k = 1; k <= EDGE_STEPS; k++) begin
       #(EDGE_NS / EDGE_STEPS);
       i_det = amplitude * k / EDGE_STEPS;
     end
-    #(WIDTH_NS - EDGE_NS);
+    #(width_ns - EDGE_NS);
     for (int k = EDGE_STEPS - 1; k >= 0; k--) begin
       #(EDGE_NS / EDGE_STEPS);
       i_det = amplitude * k / EDGE_STEPS;
@@ -69,6 +72,11 @@ module channel_model;
   real   charge_pc, window_start;
 
   initial begin
+    void'($value$plusargs("width_ns=%f", width_ns));
+    if (width_ns < 2.0 * EDGE_NS || width_ns > 1000.0) begin
+      $display("channel_model: width_ns %.1f outside 10 ns to 1 us", width_ns);
+      $fatal(1);
+    end
     if (!$value$plusargs("charges=%s", file_name)) begin
       $display("channel_model: no +charges=FILE");
       $fatal(1);
