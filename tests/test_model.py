@@ -40,6 +40,26 @@ def test_no_charges_file_fails(tmp_path):
         compile_and_run(tmp_path, sources, "channel_model", [f"+charges={tmp_path / 'none.txt'}"] + IDEAL)
 
 
+
+@pytest.mark.parametrize("width_ns", [50, 1000])
+def test_ideal_channel_holds_q_over_cf_for_any_pulse_length(tmp_path, width_ns):
+    charges = tmp_path / "charges.txt"
+    charges.write_text("10.0\n")
+    sources = [ROOT / "rtl/iceslope_ctrl.sv", MODEL, ROOT / "benches/model/channel_model.sv"]
+    text = compile_and_run(tmp_path, sources, "channel_model",
+                           [f"+charges={charges}", f"+width_ns={width_ns}"] + IDEAL)
+    codes = [int(code) for code in re.findall(r"code (\d+) ready 1 overflow 0", text)]
+    assert len(codes) == 1
+    assert abs(codes[0] - 100) <= 1
+
+
+def test_pulse_longer_than_track_fails(tmp_path):
+    charges = tmp_path / "charges.txt"
+    charges.write_text("10.0\n")
+    sources = [ROOT / "rtl/iceslope_ctrl.sv", MODEL, ROOT / "benches/model/channel_model.sv"]
+    with pytest.raises(subprocess.CalledProcessError):
+        compile_and_run(tmp_path, sources, "channel_model", [f"+charges={charges}", "+width_ns=1500"] + IDEAL)
+
 WINDOW_BENCH = """
 `timescale 1ns / 1ps
 module window_bench;
