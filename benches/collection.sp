@@ -5,7 +5,7 @@ Iceslope channel: one charge collected in 1 us and in 50 ns
 
 .param cd=40p
 .param charge=7.8p
-.param first=2u
+.param first=1u
 .param long=1u short=50n
 
 * WINDOWS
