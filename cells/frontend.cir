@@ -180,9 +180,16 @@ XMZRSP Z ZRESET_HB VREF VDDA sg13_hv_pmos w=4u l=0.4u ng=1 ; Z reset, PMOS half
 XMZLINKN ZOUT ZRESET_HB Z VSS sg13_hv_nmos w=10u l=0.45u ng=1 ; joins ZOUT to Z while ZRESET is low, wide so its charge at closing offsets part of the Rf switch kick
 XMZLINKP ZOUT ZRESET_H Z VDDA sg13_hv_pmos w=24u l=0.4u ng=2 ; PMOS half, alone at the top of the Z range, so wide for a drop under 10 mV
 XMZJOINN ZOUT PD_H Z VSS sg13_hv_nmos w=0.5u l=0.45u ng=1 ; joins ZOUT to Z in PD, since a floating ZOUT stalled gmin stepping beside active copies
+* The amplifier input is parked on VREF while ZRESET is low. Sensing ZOUT through the window made
+* NULLOUT follow Z with the amplifier gain, and its wiring capacitance pushed the held TRIM with it.
+* The null ends with ZOUT at VREF, so the change-over moves the input by no more than the offset.
+XMSENSEN NULLSENSE ZRESET_H ZOUT VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; input onto ZOUT while ZRESET is high, wide enough for a pole far above the null crossover at ss_cold
+XMSENSEP NULLSENSE ZRESET_HB ZOUT VDDA sg13_hv_pmos w=4u l=0.4u ng=1 ; PMOS half, since neither half is stiff at mid-supply at 3.0 V
+XMPARKN NULLSENSE ZRESET_HB VREF VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; input onto VREF while ZRESET is low, shares the NULLSENSE diffusion with XMSENSEN
+XMPARKP NULLSENSE ZRESET_H VREF VDDA sg13_hv_pmos w=4u l=0.4u ng=1 ; PMOS half, shares its diffusion with XMSENSEP
 XMNULLTAIL NULLTAIL PBIAS VDDA VDDA sg13_hv_pmos w=16u l=2u ng=4 ; two units, 20 uA
 XMNULLTAILOFF NULLTAIL PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: pair sources to VSS
-XMNULLIN NULLDIODE ZOUT NULLTAIL NULLTAIL sg13_hv_pmos w=4u l=4u ng=1 ; senses ZOUT, long for a gm that puts the null crossover near 6 MHz with the drawn ZOUT
+XMNULLIN NULLDIODE NULLSENSE NULLTAIL NULLTAIL sg13_hv_pmos w=4u l=4u ng=1 ; senses ZOUT through NULLSENSE, long for a gm that puts the null crossover near 6 MHz with the drawn ZOUT
 XMNULLREF NULLOUT VREF NULLTAIL NULLTAIL sg13_hv_pmos w=4u l=4u ng=1 ; same as XMNULLIN
 XMNULLDIODE NULLDIODE NULLDIODE VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; mirror at the trim device's current density, so NULLOUT balances at the trim level
 XMNULLMIRROR NULLOUT NULLDIODE VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; same as XMNULLDIODE

@@ -6,6 +6,8 @@ set zjoinN     {0.5 0.45 1}
 set nullTail   {4 2 4}
 set nullPair   {4 4 1}
 set nullMirror {2 2 1}
+set senseN     {2 0.45 2}
+set senseP     {4 0.4 2}
 set trimHold   {1 0.45 1}
 set trimDummy  {0.5 0.45 1}
 set rZero      {1 120}
@@ -59,11 +61,16 @@ proc uniq {items} {
 # loop through the sinks, and GAIN beside TAIL took 6 degrees from the X loop. The clamp,
 # reset and Rf lines switch in every window and run together at the top of a channel.
 set nets {
-    VSS X VDDA XFB PD_H Z VREF ZOUT PD_HB TRIM TEST_H TRIMFB TEST_HB TRIMCAP TAIL NULLOUT
+    VSS X VDDA XFB PD_H Z VREF ZOUT PD_HB TRIM TEST_H TRIMFB TEST_HB TRIMCAP TAIL SPARE
     INJ GAIN Y MIRROR VBN INJMID VBNC GATE VBP DY VBPC DFB PBIAS XSRC NBIAS ZSRC PCASC
     XSINK PAIRCASC ZSINK XCAP RFLOW INJTOP NULLTAIL NULLDIODE TRIMREF
     XCLAMP_H XCLAMP_HB ZRESET_H ZRESET_HB RFOPEN_H RFOPEN_HB
 }
+# NULLOUT and NULLSENSE stay off the tracks, since a track beside TRIM or TRIMCAP put 9 fF
+# between the null amplifier output and the held gate. Their stubs drop to a Metal5 strap just
+# above the channel. SPARE keeps NULLOUT's old track empty, so the other tracks keep their places.
+set localNets {NULLOUT NULLSENSE}
+
 set ports {VDDA VSS VREF X XFB Y Z INJ VBN VBNC VBP VBPC PD_H PD_HB TEST_H TEST_HB
     XCLAMP_H XCLAMP_HB ZRESET_H ZRESET_HB RFOPEN_H RFOPEN_HB TRIM TRIMFB}
 
@@ -91,6 +98,14 @@ proc makeChannel {number y} {
 }
 
 # a track runs from the net's line at the left edge to its last stub in the channel
+# Metal5 strap of a local net across its stubs
+proc drawLocal {net} {
+    global localLevel localReach
+    set xs [lsort -real $localReach($net)]
+    rect metal5 [expr {[lindex $xs 0]-0.15}] [expr {$localLevel-0.15}] \
+        [expr {[lindex $xs end]+0.15}] [expr {$localLevel+0.15}]
+}
+
 proc drawTracks {} {
     global reach channel
     foreach key [array names reach] {
@@ -103,7 +118,15 @@ proc drawTracks {} {
 
 # Metal4 from (x, y) down to the net's track; bar 1 puts a via onto the Metal3 at the top
 proc stub {net x y {bar 1}} {
-    global reach channel
+    global reach channel localNets localLevel localReach
+    if {$net in $localNets} {
+        set ys $localLevel
+        if {$bar} { via via3 $x $y }
+        rect metal4 [expr {$x-0.15}] $ys [expr {$x+0.15}] $y
+        via via4 $x $ys
+        lappend localReach($net) $x
+        return
+    }
     set key $channel,$net
     if {![info exists reach($key)] || $reach($key) < $x} { set reach($key) $x }
     set t [track $net]
@@ -119,7 +142,8 @@ proc stub {net x y {bar 1}} {
 
 set stubShift 0.0
 
-proc mos {name type w l nf x0 ybase body strips gates} {
+# low: the order of the bars below the device, nearest first, where it matters
+proc mos {name type w l nf x0 ybase body strips gates {low {}}} {
     global stubShift
     if {[llength $strips] == 2} {
         set pair $strips
@@ -129,7 +153,7 @@ proc mos {name type w l nf x0 ybase body strips gates} {
     if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] }
     set p [expr {$l + 0.38}]
     set smax [expr {$nf*$p/2.0}]
-    set low [uniq [concat $strips [list $body]]]
+    if {![llength $low]} { set low [uniq [concat $strips [list $body]]] }
     set high [uniq $gates]
     set nstub [expr {[llength $low] + [llength $high]}]
     set half [expr {max($smax + 1.3, ($nstub*0.6 + 0.3)/2.0 + $stubShift)}]
@@ -201,9 +225,9 @@ proc mos {name type w l nf x0 ybase body strips gates} {
 }
 
 # plain device: drain, gate, source, body as in the netlist; w is per finger
-proc fet {name type size x0 ybase d g s b} {
+proc fet {name type size x0 ybase d g s b {low {}}} {
     lassign $size w l nf
-    return [mos $name $type $w $l $nf $x0 $ybase $b [list $d $s] $g]
+    return [mos $name $type $w $l $nf $x0 $ybase $b [list $d $s] $g $low]
 }
 
 # RESISTORS
@@ -550,19 +574,32 @@ capTaps $gx $gy XCAP
 # ROW 3: Z NULL
 
 startRow 3 [expr {[rowTop] + 1.0}]
+set localLevel [expr {$rowBase - 0.5}]
 set x $rowLeft
 set x [next [fet XMZLINKN n $zlinkN $x $rowBase ZOUT ZRESET_HB Z VSS]]
 set x [next [fet XMZLINKP p $zlinkP $x $rowBase ZOUT ZRESET_H Z VDDA]]
 set x [next [fet XMZJOINN n $zjoinN $x $rowBase ZOUT PD_H Z VSS]]
 set x [next [fet XMNULLTAIL p $nullTail $x $rowBase NULLTAIL PBIAS VDDA VDDA]]
-set x [next [fet XMNULLIN p $nullPair $x $rowBase NULLDIODE ZOUT NULLTAIL NULLTAIL]]
+
+# sense and park switches, ZOUT and VREF on either side of a shared NULLSENSE strip
+lassign $senseN w l nf
+set x [next [mos XMSENSEN n $w $l $nf $x $rowBase VSS {ZOUT NULLSENSE VREF} {ZRESET_H ZRESET_HB}]]
+lassign $senseP w l nf
+set x [next [mos XMSENSEP p $w $l $nf $x $rowBase VDDA {ZOUT NULLSENSE VREF} {ZRESET_HB ZRESET_H}]]
+
+set x [next [fet XMNULLIN p $nullPair $x $rowBase NULLDIODE NULLSENSE NULLTAIL NULLTAIL]]
 set x [next [fet XMNULLREF p $nullPair $x $rowBase NULLOUT VREF NULLTAIL NULLTAIL]]
 set x [next [fet XMNULLDIODE n $nullMirror $x $rowBase NULLDIODE NULLDIODE VSS VSS]]
 set x [next [fet XMNULLMIRROR n $nullMirror $x $rowBase NULLOUT NULLDIODE VSS VSS]]
-foreach {name d} {XMNULLTAILOFF NULLTAIL XMNULLDIODEOFF NULLDIODE XMNULLOUTOFF NULLOUT XMREFOFF TRIMREF} {
+set x [next [fet XMNULLOUTOFF n {1 0.45 1} $x $rowBase NULLOUT PD_H VSS VSS]]
+
+# the VSS bar runs between the NULLOUT and TRIM bars of the hold switch
+set x [next [fet XMTRIMHOLD n $trimHold $x $rowBase NULLOUT ZRESET_H TRIM VSS {NULLOUT VSS TRIM}]]
+foreach net $localNets { drawLocal $net }
+
+foreach {name d} {XMNULLTAILOFF NULLTAIL XMNULLDIODEOFF NULLDIODE XMREFOFF TRIMREF} {
     set x [next [fet $name n {1 0.45 1} $x $rowBase $d PD_H VSS VSS]]
 }
-set x [next [fet XMTRIMHOLD n $trimHold $x $rowBase NULLOUT ZRESET_H TRIM VSS]]
 set x [next [fet XMTRIMDUMMY n $trimDummy $x $rowBase TRIM ZRESET_HB TRIM VSS]]
 set x [next [res XRZERO {*}$rZero $x $rowBase TRIM TRIMCAP VSS]]
 set x [next [fet XMPRESET n {0.5 2 1} $x $rowBase TRIMCAP XCLAMP_H TRIMREF VSS]]
@@ -599,6 +636,8 @@ foreach net $nets {
     if {[llength $used]} {
         set channel [lindex $used 0]
         set y0 [track $net]
+    } elseif {$net ni $ports} {
+        continue
     } else {
         set y0 [expr {$top - 1.0}]
     }
