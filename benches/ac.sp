@@ -32,8 +32,9 @@ xfe vdda 0 vref xin xin vref z inj vbn vbnc vbp vbpc pd_h pd_hb test_h test_hb
 + xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb trim trim frontend
 xtrim trim z vref trim_hold
 * Without a start for TRIM the operating point fails at sf, 3.6 V, -20 C (Cd 2 pF) or settles
-* with Z 0.55 V low. The null in the channel holds TRIM at 1.05 V there.
-.nodeset v(trim)=1.0
+* with Z 0.55 V low. The null in the channel holds TRIM at 1.05 V there. With the null amplifier
+* parked on VREF, ss_cold settles with Z 0.57 V low unless Z starts at VREF as well.
+.nodeset v(trim)=1.0 v(z)={vdd/2}
 
 * DETECTOR
 cdet xin 0 {cd}

@@ -202,6 +202,15 @@ a TEST window integrates that current on Cf with Rf open. The shut-off was remov
 is 2 um by 2 um again, which reads 88.9 to 90.1 dB. Separating NULLOUT from TRIM in the layout is
 the open fix.
 
+**Amplifier parked in the window.** The null amplifier's input now moves from ZOUT to VREF while
+ZRESET is low, and NULLOUT and the new sense node are Metal5 straps in the null row, away from the
+tracks beside TRIM and TRIMCAP. Because the null ends with ZOUT at VREF, the change-over moves the
+input by no more than the amplifier offset. Before the change the extracted front end read 89.53 dB
+at tt against 90.34 dB on the schematic, and 8 mismatch samples at ff_hot spread by 0.31 dB sigma.
+After it, the ac bench reads 90.337 against 90.342 dB at tt, 91.100 against 91.105 dB at ss_cold
+and 89.524 against 89.529 dB at ff_hot, and 8 samples at ff_hot read 89.45 to 89.58 dB (sigma
+0.041 dB, extracted).
+
 **Loop probes on the extracted netlist.** With the 1 F probe capacitor of the loop benches, the ac
 solution of the extracted front end was noisy at tt (a loop gain that jumped by 10 dB between
 points). The probe capacitor is now 1 uF in both loop benches.
@@ -304,6 +313,11 @@ sf_cold_high (Cd 2 pF, no operating point) and read Z 0.55 V below VREF at sf_co
 DC servo that sets TRIM in that bench has a gain of 10^4, and from no start Newton settled on the
 wrong side of it. The deck now starts TRIM at 1 V with a nodeset, close to the 1.05 V that the
 null finds there, and every crossing converges with Z within 0.05 mV of VREF.
+
+**ac operating point with the null amplifier parked.** Once the amplifier input was parked on
+VREF, the ac bench at ss_cold lost dynamic gmin stepping and settled with Z 0.57 V below VREF (both
+Cd values), although the transimpedance it printed looked sound. The nodeset now starts Z at VREF
+as well as TRIM at 1 V, and the three corners converge with Z within 0.05 mV of VREF.
 
 **frontend_op on the drawn front end.** The front end's own operating-point bench stopped at its
 first time point at tt and at every crossing once the null was built. Its four channels without
