@@ -157,7 +157,7 @@ XCF20 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
 * TEST INJECTION
 XCINJ1 INJMID INJ cap_cmim w=25.77u l=25.77u ; Cinj, two Cf units, bottom plate on the pin
 XCINJ2 INJMID INJ cap_cmim w=25.77u l=25.77u ; Cinj unit
-XCINJTRIM INJMID INJ cap_cmim w=12.2u l=12.2u ; 224 fF, makes up for the drawn Z node capacitance, the peak detector lag and the conveyor's current gain
+XCINJTRIM INJMID INJ cap_cmim w=10.05u l=10.05u ; 153 fF, makes up for the drawn Z node capacitance, the peak detector lag and the conveyor's current gain
 XRINJ INJMID INJTOP VSS rppd w=1u l=194.4u b=0 ; 50 kohm, slows a tester edge to about 1 mV/ns at Z
 XMTESTN INJTOP TEST_H X VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; TEST switch
 XMTESTP INJTOP TEST_HB X VDDA sg13_hv_pmos w=2u l=0.4u ng=1 ; TEST switch, PMOS half

@@ -12,7 +12,7 @@ set trimHold   {1 0.45 1}
 set trimDummy  {0.5 0.45 1}
 set rZero      {1 120}
 set cHoldSide  25.77
-set cInjTrim   12.2
+set cInjTrim   10.05
 
 # A frontend.mag in the folder would be read back without its generated subcells.
 load frontend
