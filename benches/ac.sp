@@ -35,6 +35,9 @@ xtrim trim z vref trim_hold
 * with Z 0.55 V low. The null in the channel holds TRIM at 1.05 V there. With the null amplifier
 * parked on VREF, ss_cold settles with Z 0.57 V low unless Z starts at VREF as well.
 .nodeset v(trim)=1.0 v(z)={vdd/2}
+* KLU finds the same wrong point at every crossing even from this start (Z 0.46 to 0.65 V low),
+* so this deck selects Sparse 1.3.
+.options sparse
 
 * DETECTOR
 cdet xin 0 {cd}

@@ -34,6 +34,9 @@ rinj inj_src inj 50
 xfe vdda 0 vref xin xfb vref z inj vbn vbnc vbp vbpc pd_h pd_hb test_h test_hb
 + xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb trim trim frontend
 xtrim trim z vref trim_hold
+* KLU finds no operating point that the ac sweep can cross at tt and ss_cold (the loop gain never
+* reaches 0 dB), so this deck selects Sparse 1.3, as the ac and noise decks do.
+.options sparse
 lbreak xin xfb 1k
 cbreak xfb probe 1u
 vprobe probe 0 dc 0 ac 1

@@ -33,6 +33,9 @@ xfe vdda 0 vref xin xin vref z inj vbn vbnc vbp vbpc pd_h pd_hb test_h test_hb
 + xclamp_h xclamp_hb zreset_h zreset_hb rfopen_h rfopen_hb trim trimfb frontend
 lbreak trim trimfb 1k
 cbreak trimfb probe 1u
+* KLU finds no operating point that the ac sweep can cross at tt and ss_cold (the loop gain never
+* reaches 0 dB), so this deck selects Sparse 1.3, as the ac and noise decks do.
+.options sparse
 vprobe probe 0 dc 0 ac 1
 
 * DETECTOR
