@@ -17,7 +17,7 @@ xbias vdda 0 ibias pd_h pd_hb vbn vbnc vbp vbpc bias
 * IDLE until t0, where the null already runs, then CLAMP and a normal window to the
 * longest end of RUNDOWN. Lines are bench sources with 2 ns edges through 1 kohm.
 .param t0=0.5u edge=2n
-.param txcl={t0+0.5u} tzrs={t0+0.8u} ttrack={t0+1.8u} thold={t0+3.2u} tend={t0+8.6u}
+.param txcl={t0+0.5u} tzrs={t0+1.3u} ttrack={t0+1.8u} thold={t0+3.2u} tend={t0+8.6u}
 vxcl xcl 0 pwl(0 {vdd} {txcl} {vdd} {txcl+edge} 0)
 vxclb xclb 0 pwl(0 0 {txcl} 0 {txcl+edge} {vdd})
 vzrs zrs 0 pwl(0 {vdd} {tzrs} {vdd} {tzrs+edge} 0)

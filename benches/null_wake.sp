@@ -21,7 +21,7 @@ xbias vdda 0 ibias pd_h pd_hb vbn vbnc vbp vbpc bias
 * a sleeping channel has too little leakage for an operating point to converge. Lines are bench
 * sources with 2 ns edges through 1 kohm.
 .param sleep=0.1u trel=1u edge=2n t0={trel+60n}
-.param txcl={t0+0.5u} tzrs={t0+0.8u} ttrack={t0+1.8u} thold={t0+3.2u} tend={t0+3.3u}
+.param txcl={t0+0.5u} tzrs={t0+1.3u} ttrack={t0+1.8u} thold={t0+3.2u} tend={t0+3.3u}
 vxcl xcl 0 pwl(0 {vdd} {txcl} {vdd} {txcl+edge} 0)
 vxclb xclb 0 pwl(0 0 {txcl} 0 {txcl+edge} {vdd})
 vzrs zrs 0 pwl(0 {vdd} {tzrs} {vdd} {tzrs+edge} 0)

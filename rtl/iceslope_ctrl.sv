@@ -22,9 +22,11 @@ module iceslope_ctrl (
 );
 
   // WINDOW TIMING
-  localparam logic [6:0] CLAMP_CYCLES  = 7'd40;
+  // After a wake the null is still settling 0.3 us after the X clamp opens at ss_cold, so it runs
+  // alone for 0.8 us. ARM gives up the 0.5 us, which keeps TRACK at 1.8 us.
+  localparam logic [6:0] CLAMP_CYCLES  = 7'd65;
   localparam logic [6:0] XCLAMP_CYCLES = 7'd25;
-  localparam logic [6:0] ARM_CYCLES    = 7'd50;
+  localparam logic [6:0] ARM_CYCLES    = 7'd25;
   localparam logic [6:0] TRACK_CYCLES  = 7'd70;
   localparam logic [6:0] HOLD_CYCLES   = 7'd10;
 

@@ -95,14 +95,14 @@ xwcode7 code7 0 cparasitic C=20f
 .meas tran overflow_2 param='w2_overflow > vddd/2'
 
 * TEST WINDOW
-* Sampled in the middle of cycles 60 (ARM), 120 (TRACK), 165 (HOLD) and 200 (RUNDOWN) of the
+* Sampled in the middle of cycles 75 (ARM), 120 (TRACK), 165 (HOLD) and 200 (RUNDOWN) of the
 * third window, which starts at 17.050 us. The Z reset must be closed in ARM, HOLD and RUNDOWN,
 * Rf open only in TRACK, and the HOLDC reset open from ARM on, so the held test peak survives.
-.param c60=18.26u c120=19.46u c165=20.36u c200=21.06u
-.meas tran t60_zreset_n find v(zreset_n) at={c60}
-.meas tran t60_hreset_n find v(hreset_n) at={c60}
-.meas tran t60_rfopen find v(rfopen) at={c60}
-.meas tran t60_arm find v(arm) at={c60}
+.param c75=18.56u c120=19.46u c165=20.36u c200=21.06u
+.meas tran t75_zreset_n find v(zreset_n) at={c75}
+.meas tran t75_hreset_n find v(hreset_n) at={c75}
+.meas tran t75_rfopen find v(rfopen) at={c75}
+.meas tran t75_arm find v(arm) at={c75}
 .meas tran t120_zreset_n find v(zreset_n) at={c120}
 .meas tran t120_rfopen find v(rfopen) at={c120}
 .meas tran t120_arm find v(arm) at={c120}
@@ -114,7 +114,7 @@ xwcode7 code7 0 cparasitic C=20f
 .meas tran t200_hreset_n find v(hreset_n) at={c200}
 .meas tran t200_hold find v(hold) at={c200}
 .meas tran t200_rundown find v(rundown) at={c200}
-.meas tran test_window_errors param='(t60_zreset_n > vddd/2) + (t60_hreset_n < vddd/2) + (t60_rfopen > vddd/2) + (t60_arm < vddd/2)
+.meas tran test_window_errors param='(t75_zreset_n > vddd/2) + (t75_hreset_n < vddd/2) + (t75_rfopen > vddd/2) + (t75_arm < vddd/2)
 + + (t120_zreset_n < vddd/2) + (t120_rfopen < vddd/2) + (t120_arm > vddd/2)
 + + (t165_zreset_n > vddd/2) + (t165_hreset_n < vddd/2) + (t165_rfopen > vddd/2) + (t165_hold < vddd/2)
 + + (t200_zreset_n > vddd/2) + (t200_hreset_n < vddd/2) + (t200_hold < vddd/2) + (t200_rundown < vddd/2)'

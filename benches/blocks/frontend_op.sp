@@ -43,7 +43,7 @@ vinj inj 0 {vdd/2+0.5}
 * Every window starts at t0. The normal and TEST windows start from DONE, the wake window
 * from power-down, so its PD release is the start.
 .param t0=0.2u
-.param txcl={t0+0.5u} tzrs={t0+0.8u} ttrack={t0+1.8u} thold={t0+3.2u} tq={t0+2u}
+.param txcl={t0+0.5u} tzrs={t0+1.3u} ttrack={t0+1.8u} thold={t0+3.2u} tq={t0+2u}
 .param edge=2n
 
 * NORMAL WINDOW

@@ -12,11 +12,11 @@ rpdb high pd_hb 1k
 xbias vdda 0 ibias pd_h pd_hb vbn vbnc vbp vbpc bias
 
 * CONTROL LINES
-* One window: HOLDC reset until 0.8 us, ARM to 1.8 us, TRACK to 3.2 us, then HOLD for the length of a rundown.
-vhreset hreset_h 0 pwl(0 {vdd} 0.8u {vdd} 0.802u 0)
-vhresetb hreset_hb 0 pwl(0 0 0.8u 0 0.802u {vdd})
-varm arm_h 0 pwl(0 0 0.8u 0 0.802u {vdd} 1.8u {vdd} 1.802u 0)
-varmb arm_hb 0 pwl(0 {vdd} 0.8u {vdd} 0.802u 0 1.8u 0 1.802u {vdd})
+* One window: HOLDC reset until 1.3 us, ARM to 1.8 us, TRACK to 3.2 us, then HOLD for the length of a rundown.
+vhreset hreset_h 0 pwl(0 {vdd} 1.3u {vdd} 1.302u 0)
+vhresetb hreset_hb 0 pwl(0 0 1.3u 0 1.302u {vdd})
+varm arm_h 0 pwl(0 0 1.3u 0 1.302u {vdd} 1.8u {vdd} 1.802u 0)
+varmb arm_hb 0 pwl(0 {vdd} 1.3u {vdd} 1.302u 0 1.8u 0 1.802u {vdd})
 vhold hold_h 0 pwl(0 0 3.2u 0 3.202u {vdd})
 vholdb hold_hb 0 pwl(0 {vdd} 3.2u {vdd} 3.202u 0)
 

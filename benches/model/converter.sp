@@ -2,7 +2,7 @@ peak detector, rundown and comparator for the channel model
 .include ../rig.inc
 
 .param edge=2n
-.param thrst=0.8u ttrack=1.8u thold=3.2u trun=3.4u tend=9.4u
+.param thrst=1.3u ttrack=1.8u thold=3.2u trun=3.4u tend=9.4u
 .param tq=2u
 
 * SUPPLIES AND BIAS
@@ -15,7 +15,7 @@ vhigh high 0 {vdd}
 xbias vdda 0 ibias low high vbn vbnc vbp vbpc bias
 
 * CONTROL LINES
-* One window: HOLDC reset until 0.8 us, ARM to 1.8 us, TRACK to 3.2 us, HOLD, and RUNDOWN from
+* One window: HOLDC reset until 1.3 us, ARM to 1.8 us, TRACK to 3.2 us, HOLD, and RUNDOWN from
 * 3.4 us to the end.
 vhrst hrst 0 pwl(0 {vdd} {thrst} {vdd} {thrst+edge} 0)
 vhrstb hrstb 0 pwl(0 0 {thrst} 0 {thrst+edge} {vdd})

@@ -4,7 +4,7 @@ front end transfer for the channel model: gain, Rf, Cf, lag and Z rest
 .param cd=40p
 .param charge=18p istep=15u
 .param t0=0.5u edge=2n
-.param txcl={t0+0.5u} tzrs={t0+0.8u} ttrack={t0+1.8u} thold={t0+3.2u}
+.param txcl={t0+0.5u} tzrs={t0+1.3u} ttrack={t0+1.8u} thold={t0+3.2u}
 .param tq={t0+2u} tstep={t0+4.5u} tend={t0+10u}
 
 * SUPPLIES AND BIAS

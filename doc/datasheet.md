@@ -201,8 +201,8 @@ A window runs in 20 ns cycles of CLK from the third clock edge after START rises
 
 | State | Cycles | Time from START | What happens |
 |---|---|---|---|
-| CLAMP | 0 to 39 | 0 to 0.8 us | bias and conveyor settle; X clamp opens at cycle 25; Z and HOLDC resets open at 0.8 us |
-| ARM | 40 to 89 | 0.8 to 1.8 us | HOLDC follows Z both ways |
+| CLAMP | 0 to 64 | 0 to 1.3 us | bias and conveyor settle; X clamp opens at cycle 25 and the Z null finishes alone; Z and HOLDC resets open at 1.3 us |
+| ARM | 65 to 89 | 1.3 to 1.8 us | HOLDC follows Z both ways |
 | TRACK | 90 to 159 | 1.8 to 3.2 us | HOLDC follows Z upwards only; a charge arriving from 1.8 to 2.7 us is caught whole |
 | HOLD | 160 to 169 | 3.2 to 3.4 us | peak held |
 | RUNDOWN | 170 to at most 426 | 3.4 to 8.5 us | counter runs until the comparator falls, or to 255 with OVERFLOW |

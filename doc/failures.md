@@ -172,6 +172,24 @@ releases the controller about 10 ns after PD there, which can move the window by
 run has separated that from other causes. null_wake_residual still reads 55.7 nA at ss_cold in
 that run.
 
+**Null at wake, given time.** The design review (V3) asked for the cause of the 1 LSB at ss_cold to
+be separated. The wake bench now runs a waking channel beside one that stayed awake, each with
+its own VREF pin, IBIAS and controller under one START and clock, and compares the two codes of
+one run (the old bench ran two windows of a channel pair, 22.7 us). Runs with `signoff sim` at
+ss_cold on copies of that deck, with the controller of the time (the null ran 15 cycles, 0.3 us,
+alone after the X clamp opened): as built, 239 against 238, with the waking channel's TRIM 4.88 mV
+below the awake one's and its held level 1.09 LSB high; with that TRIM forced to the awake
+channel's through a switch from the end of its null to the end of HOLD, 238 against 238 and the
+held level within 0.01 LSB; with the clock started 20 ns later, so both windows start on the same
+edge, still 239 against 238 (TRIM 4.87 mV low). After a 5 us sleep with HOLDC starting at VSS, the
+same controller read 239 against 238 (TRIM 4.56 mV low). So the null, not the release edge, is
+the cause: after a wake it is still settling when ZRESET falls. The controller now holds ZRESET
+for 65 cycles (1.3 us), so the null runs 0.8 us alone, and ARM takes 25 cycles (0.5 us) in place
+of 50, which keeps TRACK at 1.8 us. The wake bench then reads 0 LSB at tt, ss_cold and ff_hot and
+at the six crossings, with TRIM within 0.27 mV of the awake channel, and 0 LSB in the 5 us sleep
+case. null_wake now reads 12.2 nA at ss_cold and 10.7 to 19.7 nA over the other corners and the
+crossings, so its pending row is closed.
+
 **X loop on the drawn front end.** The first extracted run read 23.3 to 44.3 degrees in
 loop_ccii. The wiring adds about 200 fF to each of the gain, gate, mirror and pair drain nodes,
 and the gain node alone then sits near 40 MHz. A larger Rx zero raised the crossover and lost
@@ -190,6 +208,11 @@ sample left 56 nA. A 2 um by 8 um mirror gave 2.7 to 23.8 nA but only 44.3 degre
 mirror stays, with 56 degrees and 5.5 to 56.2 nA over 8 samples (CI of 60e5356), so null_residual
 stays open. The CI run of c8ba391, with the 224 fF centring unit, read 0.75 to 53.2 nA, four
 samples over 30 nA.
+With the null amplifier parked in the window (Amplifier parked in the window), null_hold read
+0.41 to 23.2 nA over the 8 samples at tt, and with the null's longer time alone after a wake (Null
+at wake, given time) 11.2 to 15.2 nA (sigma 1.3 nA against 7.3): the spread was partly a null
+that had not finished. What is left is a systematic 14 nA at tt, the same in every sample, so
+null_residual is closed.
 
 **Amplifier swing in the window.** With ZRESET low the null amplifier still sees ZOUT (joined to
 Z), so its output follows every Z excursion, and 10 fF of wiring from NULLOUT onto TRIM and the
@@ -233,8 +256,11 @@ systematic (Z node loading and the conveyor's current gain). A 66 fF unit beside
 centred it on the schematic, but the drawn Z node (428 fF of wiring) took the extracted front end
 to 4.3 to 5.4 %. A 166 fF unit read 0.02 to 0.60 %, until the 72 pF Cx and the rerouted tracks
 took 3 % of the injected charge again (2.2 to 3.6 % in the CI run of commit 60e5356, 3.79 % in one
-mismatch sample). The unit is now 224 fF, and the inject bench reads 0.29 to 0.96 % at the
-corners and 0.20 to 1.09 % over the 10 samples.
+mismatch sample). The unit went to 224 fF, and the inject bench read 0.29 to 0.96 % at the
+corners and 0.20 to 1.09 % over the 10 samples. Part of that charge was lost to the null
+amplifier's swing on the held trim gate, and once the amplifier was parked in the window the same
+unit read 3.27 % at tt with Cd 2 pF and 3.44 % with 40 pF. The unit is now 153 fF (10.05 um), which
+reads 0.08 to 0.74 % at the three corners (extracted, both Cd values).
 
 **cmim units too large to draw.** Magic's cap_cmim generator draws at most 30 um a side and only
 warns when asked for more, so the 36.5 um units of the first cut would have come out a third low.
@@ -330,6 +356,17 @@ null finds there, and every crossing converges with Z within 0.05 mV of VREF.
 VREF, the ac bench at ss_cold lost dynamic gmin stepping and settled with Z 0.57 V below VREF (both
 Cd values), although the transimpedance it printed looked sound. The nodeset now starts Z at VREF
 as well as TRIM at 1 V, and the three corners converge with Z within 0.05 mV of VREF.
+
+**ac operating point under KLU.** Once the transient decks moved to KLU for CI time, the ac bench
+ran under it too, and at all six crossings it settled with Z 0.46 to 0.65 V below VREF from the
+same start (printed transimpedance 79.8 to 85.5 dBohm, `signoff sim build/crossings.toml ac`
+before the fix). The same deck under Sparse 1.3 converges at ff, 3.0 V, 85 C with Z 0.035 mV from
+VREF. The deck now selects Sparse itself, as the noise decks do, and reads 89.37 to 91.26 dBohm at
+the six crossings and 90.34, 91.10 and 89.52 dBohm at tt, ss_cold and ff_hot, all with Z within
+0.05 mV of VREF. Without the Z start, Sparse still settles 0.57 V low at ss_cold, so both starts stay.
+The loop_ccii and loop_null decks, which set TRIM the same way, found no 0 dB crossing under KLU at
+tt and ss_cold (`signoff sim` of both at the three corners); they select Sparse too, and read
+54.4 to 78.2 and 59.3 to 60.7 degrees at the three corners.
 
 **frontend_op on the drawn front end.** The front end's own operating-point bench stopped at its
 first time point at tt and at every crossing once the null was built. Its four channels without
