@@ -82,7 +82,7 @@ clean:
 # Run by hand, outside sign-off. Each block's short benches at every crossing, then the
 # channel and inject benches once at Cd 40 pF; tools/crossings_report.py writes doc/crossings.md.
 CROSSING_CORNERS := ss_hot_low,fs_hot_low,ff_hot_low,ff_cold_high,sf_cold_high,sf_cold_shift
-CROSSING_BENCHES := ac noise loop_ccii loop_peak loop_null null_hold null_wake bias_op frontend_op peak_lag rundown_current comparator_delay shifters controller_supply
+CROSSING_BENCHES := ac noise loop_ccii loop_peak loop_null null_hold null_wake wake bias_op frontend_op peak_lag rundown_current comparator_delay shifters controller_supply
 JOBS ?= 3
 .PHONY: crossings
 crossings: build

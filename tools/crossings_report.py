@@ -5,7 +5,7 @@ import sys
 from datetime import datetime, timezone
 from pathlib import Path
 
-BENCHES = ["ac", "noise", "loop_ccii", "loop_peak", "loop_null", "null_hold", "null_wake", "bias_op", "frontend_op", "peak_lag",
+BENCHES = ["ac", "noise", "loop_ccii", "loop_peak", "loop_null", "null_hold", "null_wake", "wake", "bias_op", "frontend_op", "peak_lag",
            "rundown_current", "comparator_delay", "shifters", "channel", "inject"]
 
 INTRO = """# Crossings

@@ -256,3 +256,23 @@ controller_supply --samples 0 -j 6` after `tools/crossings.py`, on 2026-12-25. E
 - row controller_supply_droop, met on the schematic: 34.3118 mV (at least 0, at most 50) at ff_cold_high; 6 values from 22.984 to 34.312
 - row controller_wake_supply, met on the schematic: 98.4758 % (at least 90, at most 100) at ff_hot_low; 6 values from 96.368 to 98.476
 - row controller_wake_time, met on the schematic: 5.23451 ns (at least 0, at most 20) at ff_cold_high; 6 values from 5.2345 to 10.739
+
+## Repairs of the built channel
+
+The null amplifier parked in the window, the 153 fF centring unit and the longer null after a
+wake (design review V1 and V3) changed the front end and the controller after the run above. The
+benches they touch were run again at every crossing, on the content of commit 47f39ce, with
+`signoff sim build/crossings.toml BENCH --samples 0` after `tools/crossings.py` on 2026-12-25
+(the ac run holds tt, ss_cold and ff_hot as well, and null_wake holds tt and ff_hot). The front
+end is the extracted layout in every run. The rows they printed:
+
+- ac: transimpedance_1k met, 89.367 to 91.256 dBohm over the six crossings and three corners at
+  both Cd values, lowest at sf_cold_high (88.44 before); ac_operating_point met, Z within 0.050 mV
+  of VREF
+- loop_ccii: ccii_phase_margin met, 53.3 to 74.4 degrees
+- loop_null: null_phase_margin met, 54.4 to 61.6 degrees
+- null_wake: null_wake_residual met, 10.7 to 19.7 nA (47 to 49 nA at three crossings before)
+- inject (Cd 40 pF): inject_error met, 0.11 to 0.92 %, within the 1.5 % aim at every crossing
+  (1.74 % at sf_cold_high before)
+- wake: wake_code_error met, 0 LSB at every crossing; wake_ready_time met, 7.77 to 8.31 us
+
