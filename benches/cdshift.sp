@@ -40,6 +40,8 @@ xpair vdda vddd vref pd test ctl_start ctl_clk ctl_rst_n
 + xin_large ibias_large inj_large code_large ready_large ovf_large channel_pair
 
 .save v(code_small) v(code_large) v(ready_small) v(ready_large) v(xpair.xafe_a.holdc) v(xpair.xafe_b.holdc) v(vref)
+* KLU takes about a seventh off a channel window against Sparse, with the same codes.
+.options klu
 .tran 5n {tread+50n}
 
 * FIGURES

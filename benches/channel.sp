@@ -54,6 +54,8 @@ rtest test_src test 50
 xch vdda vddd xin vref ibias inj pd test ctl_start ctl_clk ctl_rst_n code ready_level overflow_level channel
 
 .save v(code) v(ready_level) v(overflow_level) v(xch.xafe.holdc) v(xch.xafe.z) v(vref)
+* KLU takes about a seventh off a channel window against Sparse, with the same codes.
+.options klu
 .tran 5n {tend}
 
 * FIGURES

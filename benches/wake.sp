@@ -117,6 +117,8 @@ bready_wake ready_wake 0 v=v(ready_pin_wake)/{vddd}
 .save v(code_wake) v(code_awake) v(ready_wake) v(xafe_wake.holdc) v(xafe_awake.holdc) v(vref_wake)
 + v(vref_awake) v(xafe_wake.trim) v(xafe_awake.trim) v(zreset_n_wake) v(zreset_n_awake)
 + v(rundown_wake) v(rundown_awake) v(cmp_wake) v(cmp_awake)
+* KLU takes about a seventh off a channel window against Sparse, with the same codes.
+.options klu
 .tran 5n {release+8.75u}
 
 * FIGURES
