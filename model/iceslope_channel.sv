@@ -4,12 +4,12 @@
 
 module iceslope_channel #(
     // tt values from the block runs of the model bench
-    parameter real CONVEYOR_GAIN = 0.9918,      // Z current per detector current
-    parameter real CONVEYOR_LAG  = 13.6e-9,     // s, X transfer at Cd 40 pF
-    parameter real RF            = 32.82e3,     // ohm
-    parameter real CF            = 20.59e-12,   // F
-    parameter real Z_REST        = 0.07e-3,     // V, Z against VREF with Rf in place
-    parameter real C_INJ         = 2.224e-12,   // F
+    parameter real CONVEYOR_GAIN = 0.9980,      // Z current per detector current
+    parameter real CONVEYOR_LAG  = 13.2e-9,     // s, X transfer at Cd 40 pF
+    parameter real RF            = 32.83e3,     // ohm
+    parameter real CF            = 20.91e-12,   // F
+    parameter real Z_REST        = 0.52e-3,     // V, Z against VREF with Rf in place
+    parameter real C_INJ         = 2.153e-12,   // F
     parameter real R_INJ         = 50.0e3,      // ohm
     parameter real ARM_OFFSET    = 1.23e-3,     // V, HOLDC against a steady input in ARM
     parameter real PEAK_OFFSET   = -1.11e-3,    // V, held level against the input peak
