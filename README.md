@@ -81,6 +81,7 @@ make layout-png  # renders doc/frontend_layout.png from the drawn front end
 make logic       # the controller bench around the channel model, and the reset test, in Icarus
 make sweep       # the model over 2,001 charges at tt, ss_cold and ff_hot: DNL, INL, missing codes
 make plots       # the datasheet's plots in doc/plots, from bench output (needs matplotlib)
+make collection  # conversion gain against collection time from the model (doc/plots/collection.png)
 ```
 
 The datasheet is doc/datasheet.md. Its electrical table is written by `tools/datasheet_table.py`
@@ -112,6 +113,8 @@ SG13G2 PDK under `PDK_ROOT`. `make plots` also needs matplotlib.
 | `tools/layout_png.py` | renders the drawn front end to a PNG |
 | `tools/model_bench.py`, `tools/sweep.py` | the model bench (block runs, model, transistor channel) and the linearity sweep |
 | `tools/plots.py`, `tools/datasheet_table.py` | the datasheet's plots and electrical table |
+| `tools/collection.py` | the model's conversion gain against collection time, its plot, and the collection bench's check |
+| `tools/power_bench.py` | the power bench: the channel's window and the kit-cell controller held in power-down |
 | `tests/` | unit tests, GDS and deck cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `doc/` | datasheet and its plots, block ports and sequence, design review, design failures, crossings, layout picture |
