@@ -395,6 +395,6 @@ inject 1.7 a Cd value, frontend_op 5.0.
 
 **KLU for every deck.** KLU was first set for every deck in the sign-off configuration. It broke
 the ac and loop decks' operating points (Frontend, ac operating point under KLU), and peak_lag ran
-for 17.5 minutes at tt and was stopped, against 49 to 57 seconds under Sparse with the same
-figures. KLU is now chosen by the channel decks alone (channel, inject, cdshift, channel_range,
+for 17.5 minutes at tt and was stopped (a copy with the old ARM timing was stopped after 12
+minutes too), against 49 to 57 seconds under Sparse. KLU is now chosen by the channel decks alone (channel, inject, cdshift, channel_range,
 collection, wake), and the inject deck takes as long under either (201 and 202 s at tt).
