@@ -300,3 +300,91 @@ with the switch, PD in mid-window, or the routed controller netlist.
      - The datasheet states the wake behaviour. The testbench keeps the old case as a listed
        miss beside a check of the new behaviour.
      - `make rtl-test`: 67 passed, 0 failed, 1 listed miss
+
+Review of the built channel
+---------------------------
+
+Once the specification was met with the front end drawn (d2049ad), one reviewer read the cell
+netlists, the extracted front end's capacitances, the layout picture, the benches, the pending
+list and a clean-clone CI run, and ran the ac bench on the schematic and the extracted netlist,
+the inject deck with other solver settings and a set of other channel windows at tt. V1 to V7
+are its cases; V4 and V5 belong to the drawing of the converter, which comes after this step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - The null amplifier sensed ZOUT through the whole window, and 9 fF of wiring carried its
+       output onto the held trim gate: the extracted transimpedance at 1 kHz was 0.8 dB under
+       the schematic at tt (89.53 against 90.34 dBohm) and spread with sigma 0.31 dB over 8
+       samples at ff_hot.
+     - The amplifier's input is parked on VREF while ZRESET is low, and NULLOUT and its sense
+       node are short straps in the null row, away from TRIM and TRIMCAP. The centring unit is
+       153 fF again for the charge the amplifier no longer takes. The ac deck starts Z at VREF
+       and selects Sparse, since KLU settles its servo 0.5 V low (Design failures, Channel).
+     - ac at every corner (`signoff sim`, extracted): 90.337, 91.100 and 89.524 dBohm at tt,
+       ss_cold and ff_hot against 90.342, 91.105 and 89.529 on the schematic; rows
+       transimpedance_1k_mismatch_ff_hot and transimpedance_1k_sigma_ff_hot over 8 samples at
+       ff_hot: 89.45 to 89.58 dBohm, sigma 0.041 dB; the six crossings 89.37 to 91.26 dBohm
+       (doc/crossings.md, Repairs of the built channel); inject at the crossings 0.11 to 0.92 %;
+       LSB at tt 80.68 fC. CI of db3e3f0: 90.3, 91.1 and 89.5 dBohm; 89.5 to 89.6 over the 8
+       samples at ff_hot, sigma 0.041 dB; inject 0.09 to 0.75 % at the corners, 0.10 to
+       1.59 % over 10 samples; LSB 80.7 fC at tt.
+   * - V2
+     - A clean-clone CI of d2049ad took 97 minutes and 692 CPU-minutes on an idle 8-core
+       machine and failed on time-outs alone (channel at ss_cold, wake at ss_cold, the model).
+     - Channel windows sized by their charge, START to START (4.2 to 9.0 us in place of 10 us);
+       the stretch gain row on the Cd runs in place of three extra channels; the inject deck
+       one window and a step (tran 8.6 us in place of 22 us); shorter range, Cd-shift and wake
+       decks; KLU chosen by the channel decks alone (under it peak_lag ran over ten times
+       longer and the ac and loop decks lost their operating points). `.ci/run` prints its own
+       time. The model bench still runs a channel of its own beside its block runs: a command
+       cannot read another run's folder.
+     - Clean-clone `.ci/run` of db3e3f0 on this 8-core machine: 26 minutes 13 seconds, both
+       configurations SIGNOFF PASS, 177 minutes of single-thread runs in the channel's
+       sign-off, every run under half its limit (longest: the model 8.7 of 25 minutes, the
+       channel 8.3 of 30; README, Sign-off time). Its CPU line read 0.0 because `times` ran
+       in a pipe; that line is fixed after it.
+   * - V3
+     - wake_code_error read 1 LSB at ss_cold, its limit, and a wake after another sleep read 2.
+     - Separating runs at ss_cold (Design failures, Null at wake, given time): TRIM forced to
+       the settled level gave 0 LSB, a clock-shifted release still 1 LSB, so the null was
+       still settling at ZRESET. The controller now gives the null 0.8 us alone (CLAMP 65
+       cycles, ARM 25, TRACK still at 1.8 us). The wake bench compares a waking channel with
+       one that stayed awake in one run.
+     - wake at tt, ss_cold and ff_hot (`signoff sim`): 0 LSB each; the six crossings: 0 LSB;
+       a 5 us sleep with HOLDC from VSS at ss_cold: 0 LSB (1 LSB with the old controller);
+       null_wake 10.7 to 19.7 nA at the corners and crossings, so null_wake_residual left
+       pending. CI of db3e3f0: wake_code_error 0 LSB at the three corners; null_wake_residual
+       14.3, 12.2 and 17.4 nA; null_residual 11.2 to 15.2 nA over 8 samples, so that row left
+       pending as well.
+   * - V4
+     - Chold is four 33.45 um cmim units, above the 30 um that Magic's generator draws.
+     - Open: 1 pF units with dummies, when the converter is drawn (the next step).
+     - not run in this step
+   * - V5
+     - The front end's routing puts 190 to 450 fF on its high-impedance nodes.
+     - Open: the converter blocks are drawn with local routing in the next step, and the
+       front end is redrawn that way later.
+     - not run in this step
+   * - V6
+     - loop_peak's operating point fell back to a transient one at tt and ss_cold, from a loop
+       biased 0.4 to 0.55 V low.
+     - A start for every node of the peak detector, the comparator's main nodes, the rundown's
+       top and the bias lines (Design failures, Peakhold).
+     - loop_peak at every corner (`signoff sim`): Newton converges; 51.6, 52.0 and 52.9 degrees
+       at tt, ss_cold and ff_hot; the six crossings 49.1 to 58.1 degrees (doc/crossings.md,
+       loop_peak). CI of db3e3f0: 51.6, 52.0 and 52.9 degrees.
+   * - V7
+     - The datasheet gave no conversion gain for collection times other than 400 ns.
+     - The model takes a pulse width; the datasheet's curve of conversion gain against
+       collection time from 50 ns to 1 us comes from it (`make collection`), with two
+       transistor windows of the collection bench beside it.
+     - collection bench and row collection_model_agreement at tt: CI of db3e3f0, 73 and 123
+       against the model's 72 and 122 (1 LSB); the datasheet's curve and points from the run
+       on 3a42f40 (Collection time).

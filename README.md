@@ -22,50 +22,81 @@ VDDD --[ ctrlpower ]-- VDDC of iceslope_ctrl, cut in PD, with its outputs clampe
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit afc67ec (2026-12-25, 54 minutes
-of wall time, empty HOME, shared beside it). The front end is its drawn layout with extracted
-capacitance (parasitics "c"), and the other analog cells are their schematics, at the three
-corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs passives) and ff_hot
-(3.6 V, 85 C, bcs passives). The controller rows come from the kit-cell netlist of the
-synthesised controller (leakage and supply switch), from Icarus (controller bench and reset
-test) and from the routed flow. Where two figures stand they are Cd 2 / 40 pF.
+The figures below come from `.ci/run` on a clean clone of commit db3e3f0 (2026-12-25, 26 minutes
+13 seconds of wall time on this 8-core machine, empty HOME, shared beside it). The front end is
+its drawn layout with extracted capacitance (parasitics "c"), and the other analog cells are their
+schematics, at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C,
+wcs passives) and ff_hot (3.6 V, 85 C, bcs passives). The controller rows come from the kit-cell
+netlist of the synthesised controller (leakage and supply switch), from Icarus (controller bench
+and reset test) and from the routed flow. Where two figures stand they are Cd 2 / 40 pF.
 signoff/frontend.toml ended SIGNOFF PASS (DRC, LVS, the rule script and the transimpedance of the
-front end alone), and signoff/iceslope.toml ended SIGNOFF OPEN: every row that failed is in
-`signoff/pending`.
+front end alone, its planted fault caught), and signoff/iceslope.toml ended SIGNOFF PASS (46 of 46
+spec items, 3 of 3 planted faults caught). `signoff/pending` holds no row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Transimpedance at 1 kHz (dBohm) | 88.3 to 92.3 | 89.5 | 90.1 | 88.9 | met |
-| Transimpedance, 16 mismatch samples (dBohm) | 88.3 to 92.3 | 89.2 to 90.3 | | | met |
-| Output noise change, Cd 2 to 40 pF (%) | at most 10 (stretch 5) | 0.034 | 0.034 | 0.036 | met |
-| X follower phase margin (deg) | at least 45 | 68.5 / 60.9 | 78.3 / 68.4 | 58.7 / 54.3 | met |
-| LSB from six conversions (fC) | 74.2 to 82.0 at tt | 81.0 | | | met |
+| Transimpedance at 1 kHz (dBohm) | 88.3 to 92.3 | 90.3 | 91.1 | 89.5 | met |
+| Transimpedance, 16 mismatch samples (dBohm) | 88.3 to 92.3 | 90.2 to 90.4 | | | met |
+| Transimpedance, 8 mismatch samples at ff_hot (dBohm), and its sigma (dB) | 88.3 to 92.3; at most 0.1 | | | 89.5 to 89.6; 0.041 | met (project rows) |
+| Output noise change, Cd 2 to 40 pF (%) | at most 10 (stretch 5) | 0.034 | 0.035 | 0.037 | met |
+| X follower phase margin (deg) | at least 45 | 68.5 / 60.9 | 78.2 / 68.4 | 58.7 / 54.4 | met |
+| LSB from six conversions (fC) | 74.2 to 82.0 at tt | 80.7 | 77.4 | 85.5 | met at tt; ff_hot is over 82 in the stretch row that reads every corner |
 | Conversions ending in range and rising | 6 | 6 | 6 | 6 | met |
-| INL over six charges (LSB) | at most 1.5 | 0.00 | 0.45 | 0.48 / 0.45 | met |
+| INL over six charges (LSB) | at most 1.5 | 0.48 | 0.71 | 0.45 | met |
 | Full-scale code shift, Cd 2 to 40 pF (LSB) | at most 2 | 0 | 0 | 0 | met |
-| Peak detector phase margin (deg) | at least 45 | 54.4 | 56.7 | 52.9 | met |
-| Test injection error (%) | at most 3 | 0.46 / 0.29 | 0.29 / 0.46 | 0.96 / 0.81 | met |
-| Test injection error, 10 mismatch samples (%) | at most 3 | 0.20 to 1.08 | | | met |
-| Wake code error (LSB) | at most 1 | 0 | 1 | 0 | met, with no margin at ss_cold |
-| Wake ready time (us) | at most 10 | 8.05 | 8.29 | 7.79 | met |
+| Peak detector phase margin (deg) | at least 45 | 51.6 | 52.0 | 52.9 | met |
+| Test injection error (%) | at most 3 | 0.09 / 0.09 | 0.58 / 0.75 | 0.54 / 0.39 | met |
+| Test injection error, 10 mismatch samples (%) | at most 3 | 0.10 to 1.59 | | | met |
+| Wake code error (LSB) | at most 1 | 0 | 0 | 0 | met |
+| Wake ready time (us) | at most 10 | 8.07 | 8.29 | 7.81 | met |
 | Power-down current (uA) | at most 1 at ff_hot | 0.0023 | 0.0014 | 0.033 | met, the controller included |
 | Active VDDA current (mA) | at most 0.6 at tt | 0.463 | 0.453 | 0.471 | met |
 | Rundown current against a tenth of IBIAS (%) | -3 to 3 | 0.34 | 0.64 | 0.33 | met |
-| Z null phase margin (deg) | at least 45 | 56.1 | 56.4 | 56.5 | met |
-| Z null phase margin, 8 mismatch samples (deg) | at least 45 | 55.3 to 56.8 | | | met |
-| Z residual at TRACK and HOLD (nA) | at most 30 | 1.5 | 12.2 | 2.7 | met |
-| Z residual, 8 mismatch samples (nA) | at most 30 | 0.75 to 53.2 | | | missed in 4 of 8, pending |
-| Z residual, first window after wake (nA) | at most 30 | 4.2 | 55.7 | 2.7 | missed at ss_cold, pending |
-| Z residual 7.8 us after the hold (nA) | at most 30 at ff_hot | | | 2.5 | met |
-| Channel range, 8 mismatch samples: empty / 1 pC / 18 pC | 0 to 6 / above 0 / no OVERFLOW | 3 to 5 / 11 to 13 LSB above / none | | | met |
-| Model against transistors, six charges (LSB) | at most 2 at tt | 1 | | | met |
-| Model LSB (fC) and empty code (LSB) | 74.2 to 82.0, 0 to 6 | 80.5, 4 | | | met |
+| Z null phase margin (deg) | at least 45 | 59.9 | 60.7 | 59.3 | met |
+| Z null phase margin, 8 mismatch samples (deg) | at least 45 | 59.8 to 60.3 | | | met |
+| Z residual at TRACK and HOLD (nA) | at most 30 | 14.3 | 11.1 | 17.4 | met |
+| Z residual, 8 mismatch samples (nA) | at most 30 | 11.2 to 15.2 | | | met |
+| Z residual, first window after wake (nA) | at most 30 | 14.3 | 12.2 | 17.4 | met |
+| Z residual 7.8 us after the hold (nA) | at most 30 at ff_hot | | | 17.4 | met |
+| Channel range, 8 mismatch samples: empty / 1 pC / 18 pC | 0 to 6 / above 0 / no OVERFLOW | 3 to 5 / 12 to 13 LSB above / none | | | met |
+| Model against transistors, six charges (LSB) | at most 2 at tt | 2 | | | met, at the limit |
+| Model LSB (fC) and empty code (LSB) | 74.2 to 82.0, 0 to 6 | 80.7, 4 | | | met |
+| Model against transistors, 7.8 pC in 50 ns and in 1 us (LSB) | at most 2 at tt | 1 | | | met (project row) |
 | Controller bench failures, reset unknowns | 0, 0 | 0, 0 | | | met (Icarus) |
-| Controller setup and hold slack (ns), route violations | at least 0, 0 | 12.66, 0.125, 0 | | | met (slow and fast kit corners) |
+| Controller setup and hold slack (ns), route violations | at least 0, 0 | 12.66, 0.141, 0 | | | met (slow and fast kit corners) |
 | Controller leakage behind its switch, PD, CLK low (nA) | at most 500 | 0.55 | 0.042 | 17.5 | met |
-| Controller supply droop at 50 MHz (mV) | at most 50 | 27.8 | 22.7 | 40.8 | met |
-| Controller supply at its release (% of VDDD) | at least 90 | 97.0 | 92.5 | 98.3 | met |
+| Controller supply droop at 50 MHz (mV) | at most 50 | 26.6 | 21.8 | 40.9 | met |
+| Controller supply at its release (% of VDDD) | at least 90 | 97.0 | 92.4 | 98.3 | met |
 | Controller release after PD falls (ns) | at most 20 | 7.2 | 10.3 | 6.2 | met |
+
+The model agreement row reads 2 LSB, its limit: the transistor codes stand 1 to 2 LSB above the
+model's from 1 pC up while the empty window agrees (4 and 4), and at 18 pC the channel holds
+642.2 mV against the 637.6 mV peak of the model's front end run. Its cause has not been separated.
+
+### Sign-off time
+
+The CI run above spent 177 minutes of single-thread ngspice runs in the sign-off of
+signoff/iceslope.toml (the span of each run folder's file times, `python3 tools/run_times.py`),
+with every run under half its bench's limit: the longest are the channel (8.3 minutes), the
+model (8.7), wake (5.5), cdshift and controller_supply (4.4) and channel_range (3.8). The
+planted faults took 118 s and signoff/frontend.toml under half a minute. The line that .ci/run
+printed for its CPU time read 0.0 there, because `times` ran in a pipe and so reported a
+subshell; it now writes to a file first (commit after db3e3f0).
+
+| Bench | Runs | Longest run (min) | Sum (min) | Limit (min) |
+|---|---|---|---|---|
+| channel | 6 | 8.3 | 49.0 | 30 |
+| channel_range | 8 | 3.8 | 28.6 | 15 |
+| inject | 16 | 1.6 | 24.2 | 15 |
+| wake | 3 | 5.5 | 15.1 | 30 |
+| controller_supply | 3 | 4.4 | 13.1 | 15 |
+| cdshift | 3 | 4.4 | 12.7 | 25 |
+| model | 1 | 8.7 | 8.7 | 25 |
+| power | 3 | 2.4 | 7.0 | 20 |
+| null_hold | 11 | 0.6 | 6.0 | 30 |
+| ac | 33 | 0.1 | 2.6 | 30 |
+| collection, flow, model_parameters, controller_cosim | 1 each | 2.2, 2.2, 1.9, 1.1 | 7.4 | 15, 15, 10, 30 |
+| the other eight benches | 33 | 0.3 | 2.6 | 30 |
 
 The controller testbench (`make rtl-test`) prints 67 passed, 0 failed and 1 listed miss: the case
 "START held across PD release is ignored" fails since PD clears the START synchroniser, and it
@@ -115,6 +146,7 @@ SG13G2 PDK under `PDK_ROOT`. `make plots` also needs matplotlib.
 | `tools/plots.py`, `tools/datasheet_table.py` | the datasheet's plots and electrical table |
 | `tools/collection.py` | the model's conversion gain against collection time, its plot, and the collection bench's check |
 | `tools/power_bench.py` | the power bench: the channel's window and the kit-cell controller held in power-down |
+| `tools/run_times.py` | the wall time of each run of a sign-off, from its run folders, against the bench's limit |
 | `tests/` | unit tests, GDS and deck cases in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations, the locked limits and the open items |
 | `doc/` | datasheet and its plots, block ports and sequence, design review, design failures, crossings, layout picture |

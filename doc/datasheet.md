@@ -74,64 +74,67 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 <!-- electrical table: written by tools/datasheet_table.py -->
 
-Figures from the CI run of afc67ec. Where a corner gives several figures (Cd 2 and 40 pF), their range is shown.
+Figures from the CI run of db3e3f0. Where a corner gives several figures (Cd 2 and 40 pF), their range is shown.
 
 | Row | Name | Limit | Unit | tt | ss_cold | ff_hot | Min | Max | Mismatch samples | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Transimpedance at 1 kHz, 90.3 dBohm within 2 dB (Cd 2 and 40 pF) | transimpedance_1k | min 88.3, max 92.3 | dBohm | 89.5 | 90.1 | 88.9 | 88.9 | 90.1 |  | extracted |
-| Transimpedance at 1 kHz over mismatch samples | transimpedance_1k_mismatch | min 88.3, max 92.3 | dBohm |  |  |  | 89.2 | 90.3 | 89.2 to 90.3 (16) | extracted |
-| Change of output noise, 1 to 100 kHz (.noise estimate), from Cd 2 to 40 pF | noise_cd_change | max 10 | % | 0.0338 | 0.0337 | 0.0363 | 0.0337 | 0.0363 |  | extracted |
-| Change of output noise from Cd 2 to 40 pF, stretch goal | noise_cd_change_stretch | max 5 | % | 0.0338 | 0.0337 | 0.0363 | 0.0337 | 0.0363 |  | extracted |
-| Phase margin of the conveyor's X follower loop (Cd 2 and 40 pF) | ccii_phase_margin | min 45 | deg | 60.9 to 68.5 | 68.4 to 78.3 | 54.3 to 58.7 | 54.3 | 78.3 |  | extracted |
-| LSB size from the fitted line of six conversions, 78.1 fC within 5% | conversion_gain_typical | min 74.2, max 82 | fC | 81 |  |  | 81 | 81 |  | extracted |
-| Conversions of the six charges that end with ready, in range and rising | conversions_every_corner | min 6 |  | 6 | 6 | 6 | 6 | 6 |  | extracted |
-| Code INL over six charges from the corner's least-squares line | inl | min 0, max 1.5 | LSB | 0 | 0.448 | 0.448 to 0.476 | 0 | 0.476 |  | extracted |
-| Change of the full-scale code from Cd 2 to 40 pF | fullscale_cd_shift | min 0, max 2 | LSB | 0 | 0 | 0 | 0 | 0 |  | extracted |
-| Phase margin of the peak detector loop while tracking | peakhold_phase_margin | min 45 | deg | 54.4 | 56.7 | 52.9 | 52.9 | 56.7 |  | schematic |
-| Held peak in test mode against Vstep Cinj/Cf (Cd 2 and 40 pF) | inject_error | min 0, max 3 | % | 0.29 to 0.46 | 0.289 to 0.464 | 0.813 to 0.958 | 0.289 | 0.958 |  | extracted |
-| Held peak in test mode against Vstep Cinj/Cf over mismatch samples | inject_error_mismatch | min 0, max 3 | % |  |  |  | 0.203 | 1.08 | 0.203 to 1.08 (10) | extracted |
-| Code of a charge 2 us after PD release against the settled code | wake_code_error | min 0, max 1 | LSB | 0 | 1 | 0 | 0 | 1 |  | extracted |
-| Time from PD release to ready for a charge 2 us after release | wake_ready_time | min 0, max 10 | us | 8.05 | 8.29 | 7.79 | 7.79 | 8.29 |  | extracted |
-| Power-down current into VDDA, VDDD and IBIAS at 85 C, fast corner | pd_current | min 0, max 1 | uA |  |  | 0.0332 | 0.0332 | 0.0332 |  | extracted |
-| Active VDDA current at 3.3 V, 27 C, typical | active_current | min 0, max 0.6 | mA | 0.463 |  |  | 0.463 | 0.463 |  | extracted |
-| Largest code difference between the real-number model and the transistors over six charges | model_agreement | min 0, max 2 | LSB | 1 |  |  | 1 | 1 |  | model |
-| Failed checks of the self-checking controller testbench around the model | controller_bench | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | RTL |
-| Outputs unknown after reset in Icarus | controller_reset | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | RTL |
-| Worst setup slack at the slow and fast corners with a 5% derate | controller_setup_slack | min 0 | ns | 12.7 |  |  | 12.7 | 12.7 |  | flow layout |
-| Worst hold slack at the slow and fast corners with a 5% derate | controller_hold_slack | min 0 | ns | 0.125 |  |  | 0.125 | 0.125 |  | flow layout |
-| Violations left after detailed routing of the controller | controller_routing | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | flow layout |
-| Wrong line levels in a TEST window: Z reset closed in ARM, HOLD and RUNDOWN, Rf open only in TRACK, HOLDC reset open from ARM on | test_window_sequence | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | schematic |
-| Held test peak against Vstep Cinj/Cf with a 1 ns INJ edge, so a peak detector overshoot would be held | inject_fast_edge | min 0, max 3 | % | 0.29 to 0.46 | 0.289 to 0.464 | 0.813 to 0.958 | 0.289 | 0.958 |  | extracted |
-| Z against VREF at the operating point of the ac bench | ac_operating_point | min -5, max 5 | mV | -0.0389 | -0.029 | -0.0481 | -0.0481 | -0.029 |  | extracted |
-| Z against VREF at the operating point of the noise bench, Cd 2 pF | noise_operating_point | min 0, max 5 | mV | 0.0389 | 0.029 | 0.0481 | 0.029 | 0.0481 |  | extracted |
-| Power-down current into VDDA, VDDD and IBIAS at every corner | pd_current_every_corner | min 0, max 1 | uA | 0.0023 | 0.00137 | 0.0332 | 0.00137 | 0.0332 |  | extracted |
-| Active VDDA current at every corner | active_current_every_corner | min 0, max 0.6 | mA | 0.463 | 0.453 | 0.471 | 0.453 | 0.471 |  | extracted |
-| LSB size from the fitted line of six conversions at every corner, where the untrimmed channel moves with Rf and Chold | conversion_gain_every_corner | min 74.2, max 82 | fC | 81 | 77.7 | 85.5 | 77.7 | 85.5 |  | extracted |
-| VDDD current of the synthesised controller behind its supply switch in power-down with CLK low, its share of the power-down budget | controller_pd_leakage | min 0, max 500 | nA |  |  | 17.5 | 17.5 | 17.5 |  | schematic |
-| VDDD current of the synthesised controller behind its supply switch in power-down with CLK low, at every corner | controller_pd_leakage_every_corner | min 0, max 500 | nA | 0.553 | 0.0416 | 17.5 | 0.0416 | 17.5 |  | schematic |
-| Rundown current against a tenth of the bias current, mid-range | rundown_ratio | min -3, max 3 | % | 0.344 | 0.644 | 0.332 | 0.332 | 0.644 |  | schematic |
-| Change of the rundown current over the HOLDC range, which would bend the code line | rundown_compliance | min 0, max 0.2 | % | 0.00506 | 0.00594 | 0.00485 | 0.00485 | 0.00594 |  | schematic |
-| Drop of the controller's switched supply below VDDD while it is clocked at 50 MHz | controller_supply_droop | min 0, max 50 | mV | 27.8 | 22.7 | 40.8 | 22.7 | 40.8 |  | schematic |
-| Switched supply of the controller, in percent of VDDD, when ctrlpower releases the controller's PD | controller_wake_supply | min 90, max 100 | % | 97 | 92.5 | 98.3 | 92.5 | 98.3 |  | schematic |
-| Time from PD falling to the release of the controller's own PD by ctrlpower | controller_wake_time | min 0, max 20 | ns | 7.22 | 10.3 | 6.19 | 6.19 | 10.3 |  | schematic |
-| Code of an empty window over mismatch samples, within the offset table's 0 to 6 | range_zero_code | min 0, max 6 | LSB |  |  |  | 3 | 5 | 3 to 5 (8) | extracted |
-| Code of 1.0 pC above that of the empty window, over mismatch samples | range_low_charge | min 1 | LSB |  |  |  | 11 | 13 | 11 to 13 (8) | extracted |
-| OVERFLOW after 18.0 pC over mismatch samples (0 is clear) | range_full_scale | min 0, max 0.5 |  |  |  |  | 0 | 0 | 0 (8) | extracted |
-| READY after each of the three windows (3 is all), over mismatch samples | range_windows_ready | min 2.5 |  |  |  |  | 3 | 3 | 3 (8) | extracted |
-| Phase margin of the Z null loop in the null phase | null_phase_margin | min 45 | deg | 56.1 | 56.4 | 56.5 | 56.1 | 56.5 |  | extracted |
-| Phase margin of the Z null loop over mismatch samples, where the trimmed current moves its crossover | null_phase_margin_mismatch | min 45 | deg |  |  |  | 55.3 | 56.8 | 55.3 to 56.8 (8) | extracted |
-| Z current left by the null at TRACK and at HOLD, over mismatch samples | null_residual | min 0, max 30 | nA |  |  |  | 0.754 | 53.2 | 0.754 to 53.2 (8) | extracted |
-| Z current left by the null at TRACK and at HOLD | null_residual_corners | min 0, max 30 | nA | 1.51 | 12.2 | 2.65 | 1.51 | 12.2 |  | extracted |
-| Z current left by the null at TRACK and at HOLD of the first window after PD release | null_wake_residual | min 0, max 30 | nA | 4.16 | 55.7 | 2.73 | 2.73 | 55.7 |  | extracted |
-| Z current at the latest end of RUNDOWN, 7.8 us after the null is held | null_held_window | min 0, max 30 | nA |  |  | 2.53 | 2.53 | 2.53 |  | extracted |
-| LSB of the real-number model from six conversions, 78.1 fC within 5%, with its parameters from the block runs | model_lsb | min 74.2, max 82 | fC | 80.5 |  |  | 80.5 | 80.5 |  | model |
-| Code of an empty window in the real-number model, within the offset table's 0 to 6 | model_zero_code | min 0, max 6 | LSB | 4 |  |  | 4 | 4 |  | model |
-| Transimpedance of the extracted front end alone at 1 kHz, 90.3 dBohm within 2 dB (Cd 2 and 40 pF) | frontend_transimpedance_1k | min 88.3, max 92.3 | dBohm | 89.5 | 90.1 | 88.9 | 88.9 | 90.1 |  | extracted |
+| Transimpedance of the extracted front end alone at 1 kHz, 90.3 dBohm within 2 dB (Cd 2 and 40 pF) | frontend_transimpedance_1k | min 88.3, max 92.3 | dBohm | 90.3 | 91.1 | 89.5 | 89.5 | 91.1 |  | extracted |
 | N+ areas outside an NWell farther than 20 um from a substrate tie (LU.b) | rule_lu_b | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
 | Metal1 spacing of 0.22 um beside lines wider than 0.3 um over a run above 1 um | rule_metal1_wide_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
 | Metal2 to Metal5 spacing of 0.24 um beside lines wider than 0.39 um over a run above 1 um | rule_metal2to5_wide_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
 | Metal1 to Metal5 spacing of 0.6 um where width and run both pass 10 um | rule_wide10_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
 | TopMetal2 spacing of 5 um beside lines wider than 5 um over a run above 50 um | rule_topmetal2_wide_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Transimpedance at 1 kHz, 90.3 dBohm within 2 dB (Cd 2 and 40 pF) | transimpedance_1k | min 88.3, max 92.3 | dBohm | 90.3 | 91.1 | 89.5 | 89.5 | 91.1 |  | extracted |
+| Transimpedance at 1 kHz over mismatch samples | transimpedance_1k_mismatch | min 88.3, max 92.3 | dBohm |  |  |  | 90.2 | 90.4 | 90.2 to 90.4 (16) | extracted |
+| Change of output noise, 1 to 100 kHz (.noise estimate), from Cd 2 to 40 pF | noise_cd_change | max 10 | % | 0.0344 | 0.0348 | 0.0367 | 0.0344 | 0.0367 |  | extracted |
+| Change of output noise from Cd 2 to 40 pF, stretch goal | noise_cd_change_stretch | max 5 | % | 0.0344 | 0.0348 | 0.0367 | 0.0344 | 0.0367 |  | extracted |
+| Phase margin of the conveyor's X follower loop (Cd 2 and 40 pF) | ccii_phase_margin | min 45 | deg | 60.9 to 68.5 | 68.4 to 78.2 | 54.4 to 58.7 | 54.4 | 78.2 |  | extracted |
+| LSB size from the fitted line of six conversions, 78.1 fC within 5% | conversion_gain_typical | min 74.2, max 82 | fC | 80.7 |  |  | 80.7 | 80.7 |  | extracted |
+| Conversions of the six charges that end with ready, in range and rising | conversions_every_corner | min 6 |  | 6 | 6 | 6 | 6 | 6 |  | extracted |
+| Code INL over six charges from the corner's least-squares line | inl | min 0, max 1.5 | LSB | 0.476 | 0.714 | 0.448 | 0.448 | 0.714 |  | extracted |
+| Change of the full-scale code from Cd 2 to 40 pF | fullscale_cd_shift | min 0, max 2 | LSB | 0 | 0 | 0 | 0 | 0 |  | extracted |
+| Phase margin of the peak detector loop while tracking | peakhold_phase_margin | min 45 | deg | 51.6 | 52 | 52.9 | 51.6 | 52.9 |  | schematic |
+| Held peak in test mode against Vstep Cinj/Cf (Cd 2 and 40 pF) | inject_error | min 0, max 3 | % | 0.0858 to 0.0865 | 0.58 to 0.755 | 0.393 to 0.537 | 0.0858 | 0.755 |  | extracted |
+| Held peak in test mode against Vstep Cinj/Cf over mismatch samples | inject_error_mismatch | min 0, max 3 | % |  |  |  | 0.105 | 1.59 | 0.105 to 1.59 (10) | extracted |
+| Code of a charge 2 us after PD release against the settled code | wake_code_error | min 0, max 1 | LSB | 0 | 0 | 0 | 0 | 0 |  | extracted |
+| Time from PD release to ready for a charge 2 us after release | wake_ready_time | min 0, max 10 | us | 8.07 | 8.29 | 7.81 | 7.81 | 8.29 |  | extracted |
+| Power-down current into VDDA, VDDD and IBIAS at 85 C, fast corner | pd_current | min 0, max 1 | uA |  |  | 0.0332 | 0.0332 | 0.0332 |  | extracted |
+| Active VDDA current at 3.3 V, 27 C, typical | active_current | min 0, max 0.6 | mA | 0.463 |  |  | 0.463 | 0.463 |  | extracted |
+| Largest code difference between the real-number model and the transistors over six charges | model_agreement | min 0, max 2 | LSB | 2 |  |  | 2 | 2 |  | model |
+| Failed checks of the self-checking controller testbench around the model | controller_bench | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | RTL |
+| Outputs unknown after reset in Icarus | controller_reset | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | RTL |
+| Worst setup slack at the slow and fast corners with a 5% derate | controller_setup_slack | min 0 | ns | 12.7 |  |  | 12.7 | 12.7 |  | flow layout |
+| Worst hold slack at the slow and fast corners with a 5% derate | controller_hold_slack | min 0 | ns | 0.141 |  |  | 0.141 | 0.141 |  | flow layout |
+| Violations left after detailed routing of the controller | controller_routing | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | flow layout |
+| Wrong line levels in a TEST window: Z reset closed in ARM, HOLD and RUNDOWN, Rf open only in TRACK, HOLDC reset open from ARM on | test_window_sequence | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | schematic |
+| Held test peak against Vstep Cinj/Cf with a 1 ns INJ edge, so a peak detector overshoot would be held | inject_fast_edge | min 0, max 3 | % | 0.0858 to 0.0865 | 0.58 to 0.755 | 0.393 to 0.537 | 0.0858 | 0.755 |  | extracted |
+| Transimpedance at 1 kHz over mismatch samples at ff_hot | transimpedance_1k_mismatch_ff_hot | min 88.3, max 92.3 | dBohm |  |  |  | 89.5 | 89.6 | 89.5 to 89.6 (8) | extracted |
+| Spread of the transimpedance at 1 kHz over mismatch samples at ff_hot, which the schematic holds near 0.07 dB | transimpedance_1k_sigma_ff_hot | max 0.1 | dB |  |  |  | 0.041 | 0.041 |  | extracted |
+| Z against VREF at the operating point of the ac bench | ac_operating_point | min -5, max 5 | mV | -0.0389 | -0.029 | -0.0481 | -0.0481 | -0.029 |  | extracted |
+| Z against VREF at the operating point of the noise bench, Cd 2 pF | noise_operating_point | min 0, max 5 | mV | 0.0389 | 0.029 | 0.0481 | 0.029 | 0.0481 |  | extracted |
+| Power-down current into VDDA, VDDD and IBIAS at every corner | pd_current_every_corner | min 0, max 1 | uA | 0.0023 | 0.00137 | 0.0332 | 0.00137 | 0.0332 |  | extracted |
+| Active VDDA current at every corner | active_current_every_corner | min 0, max 0.6 | mA | 0.463 | 0.453 | 0.471 | 0.453 | 0.471 |  | extracted |
+| LSB size from the fitted line of six conversions at every corner, where the untrimmed channel moves with Rf and Chold | conversion_gain_every_corner | min 74.2, max 82 | fC | 80.7 | 77.4 | 85.5 | 77.4 | 85.5 |  | extracted |
+| VDDD current of the synthesised controller behind its supply switch in power-down with CLK low, its share of the power-down budget | controller_pd_leakage | min 0, max 500 | nA |  |  | 17.5 | 17.5 | 17.5 |  | schematic |
+| VDDD current of the synthesised controller behind its supply switch in power-down with CLK low, at every corner | controller_pd_leakage_every_corner | min 0, max 500 | nA | 0.553 | 0.0416 | 17.5 | 0.0416 | 17.5 |  | schematic |
+| Rundown current against a tenth of the bias current, mid-range | rundown_ratio | min -3, max 3 | % | 0.344 | 0.644 | 0.332 | 0.332 | 0.644 |  | schematic |
+| Change of the rundown current over the HOLDC range, which would bend the code line | rundown_compliance | min 0, max 0.2 | % | 0.00506 | 0.00594 | 0.00485 | 0.00485 | 0.00594 |  | schematic |
+| Drop of the controller's switched supply below VDDD while it is clocked at 50 MHz | controller_supply_droop | min 0, max 50 | mV | 26.6 | 21.8 | 40.9 | 21.8 | 40.9 |  | schematic |
+| Switched supply of the controller, in percent of VDDD, when ctrlpower releases the controller's PD | controller_wake_supply | min 90, max 100 | % | 97 | 92.4 | 98.3 | 92.4 | 98.3 |  | schematic |
+| Time from PD falling to the release of the controller's own PD by ctrlpower | controller_wake_time | min 0, max 20 | ns | 7.22 | 10.3 | 6.19 | 6.19 | 10.3 |  | schematic |
+| Code of an empty window over mismatch samples, within the offset table's 0 to 6 | range_zero_code | min 0, max 6 | LSB |  |  |  | 3 | 5 | 3 to 5 (8) | extracted |
+| Code of 1.0 pC above that of the empty window, over mismatch samples | range_low_charge | min 1 | LSB |  |  |  | 12 | 13 | 12 to 13 (8) | extracted |
+| OVERFLOW after 18.0 pC over mismatch samples (0 is clear) | range_full_scale | min 0, max 0.5 |  |  |  |  | 0 | 0 | 0 (8) | extracted |
+| READY after each of the three windows (3 is all), over mismatch samples | range_windows_ready | min 2.5 |  |  |  |  | 3 | 3 | 3 (8) | extracted |
+| Phase margin of the Z null loop in the null phase | null_phase_margin | min 45 | deg | 59.9 | 60.7 | 59.3 | 59.3 | 60.7 |  | extracted |
+| Phase margin of the Z null loop over mismatch samples, where the trimmed current moves its crossover | null_phase_margin_mismatch | min 45 | deg |  |  |  | 59.8 | 60.3 | 59.8 to 60.3 (8) | extracted |
+| Z current left by the null at TRACK and at HOLD, over mismatch samples | null_residual | min 0, max 30 | nA |  |  |  | 11.2 | 15.2 | 11.2 to 15.2 (8) | extracted |
+| Z current left by the null at TRACK and at HOLD | null_residual_corners | min 0, max 30 | nA | 14.3 | 11.1 | 17.4 | 11.1 | 17.4 |  | extracted |
+| Z current left by the null at TRACK and at HOLD of the first window after PD release | null_wake_residual | min 0, max 30 | nA | 14.3 | 12.2 | 17.4 | 12.2 | 17.4 |  | extracted |
+| Z current at the latest end of RUNDOWN, 7.8 us after the null is held | null_held_window | min 0, max 30 | nA |  |  | 17.4 | 17.4 | 17.4 |  | extracted |
+| LSB of the real-number model from six conversions, 78.1 fC within 5%, with its parameters from the block runs | model_lsb | min 74.2, max 82 | fC | 80.7 |  |  | 80.7 | 80.7 |  | model |
+| Code of an empty window in the real-number model, within the offset table's 0 to 6 | model_zero_code | min 0, max 6 | LSB | 4 |  |  | 4 | 4 |  | model |
+| Largest code difference between the real-number model and the transistors for 7.8 pC collected in 50 ns and in 1 us | collection_model_agreement | min 0, max 2 | LSB | 1 |  |  | 1 | 1 |  | extracted |
 
 <!-- end of electrical table -->
 
@@ -139,9 +142,9 @@ Figures from the CI run of afc67ec. Where a corner gives several figures (Cd 2 a
 
 ![Codes against charge](plots/codes.png)
 
-The code grows with the charge at 80.9 fC a count at tt (channel bench of the CI run named above,
+The code grows with the charge at 80.7 fC a count at tt (channel bench of the CI run named above,
 Cd 40 pF). The channel is untrimmed, so the slope moves with Rf and the hold capacitor over the
-corners: 77.7 fC at ss_cold and 85.5 fC at ff_hot. The specification sets the 74.2 to 82 fC band
+corners: 77.4 fC at ss_cold and 85.5 fC at ff_hot. The specification sets the 74.2 to 82 fC band
 at tt only, and the every-corner row is a stretch row, so ff_hot stands outside the band without
 failing sign-off. The empty window reads 3 to 5, which is the pedestal set at the comparator threshold
 with the offsets of the offset table.
@@ -154,11 +157,11 @@ INL is taken from the code transitions against their least-squares line. With 10
 
 | Corner | LSB (fC) | DNL (LSB) | INL (LSB) | Missing codes | Codes from 0 to 20 pC | OVERFLOW from |
 |---|---|---|---|---|---|---|
-| tt | 80.42 | 0.12 | 0.06 | 0 | 4 to 252 | above 20 pC |
-| ss_cold | 77.22 | 0.09 | 0.07 | 0 | 5 to 254 | 19.34 pC |
-| ff_hot | 85.09 | 0.06 | 0.06 | 0 | 4 to 238 | above 20 pC |
+| tt | 80.78 | 0.11 | 0.06 | 0 | 4 to 251 | above 20 pC |
+| ss_cold | 77.50 | 0.10 | 0.05 | 0 | 5 to 254 | 19.39 pC |
+| ff_hot | 85.63 | 0.07 | 0.06 | 0 | 4 to 237 | above 20 pC |
 
-These come from `make sweep` on commit 964b7bb (model). The transistor channel's INL over its six
+These come from `make sweep` on commit db3e3f0 (model). The transistor channel's INL over its six
 charges, from the CI run, is in the table above (row inl). The model agrees with the transistor
 channel within the model_agreement row at tt; it was not compared with the transistors at the
 other corners.
@@ -216,7 +219,7 @@ and while PD is high, but a START still high at the PD release starts the wake w
 
 ![Transimpedance against frequency](plots/transimpedance.png)
 
-The transimpedance is 89.5 dBohm at 1 kHz at tt (33 kohm), with its pole at Rf Cf (262 kHz at
+The transimpedance is 90.3 dBohm at 1 kHz at tt (33 kohm), with its pole at Rf Cf (231 kHz at
 tt). It moves by the rppd spread over the corners.
 
 ![Output noise density at Z](plots/noise_density.png)
@@ -227,12 +230,14 @@ front-end run at each corner):
 
 | Corner | Noise at Z (uV rms) | Z peak per electron (nV) | Input noise (electrons rms) | Input noise (fC rms) | In LSB |
 |---|---|---|---|---|---|
-| tt | 133.0 | 5.66 | 23,500 | 3.8 | 0.047 |
-| ss_cold | 139.7 | 5.38 | 26,000 | 4.2 | 0.054 |
-| ff_hot | 124.1 | 5.92 | 20,900 | 3.4 | 0.039 |
+| tt | 145.6 | 5.68 | 25,700 | 4.1 | 0.051 |
+| ss_cold | 155.2 | 5.39 | 28,800 | 4.6 | 0.060 |
+| ff_hot | 133.7 | 5.94 | 22,500 | 3.6 | 0.042 |
 
 The noise figures are those of the noise bench in the CI run named above (extracted front end);
-Cd 2 pF reads the same within 0.04 %. The table below gives the largest contributors at tt, from
+Cd 2 pF reads the same within 0.04 %. With the null amplifier parked in the window the extracted
+front end reads as the schematic does (145.6 against 145.9 uV at tt), where it read 133.0 uV
+before, when the amplifier's copy of Z on the held trim gate took gain and noise off alike. The table below gives the largest contributors at tt, from
 the same bench run on the schematic netlist (`make plots`), whose device names are those of the
 schematic; the schematic reads 145.9 uV in total. The X output device, its Z copy and their two
 NMOS sinks make 89 % of the noise power, nearly all of it flicker noise of the thick-oxide
@@ -245,7 +250,7 @@ devices. Lowering it means larger output and sink devices, which load X and Z.
 | X sink (xfe.xmsinkx) | 67.8 | 21.6 | 95 |
 | Z sink (xfe.xmsinkz) | 58.6 | 16.2 | 95 |
 | Z sink half unit (xfe.xmsinkzhalf) | 25.5 | 3.1 | 95 |
-| Z null trim device (xfe.xmtrim) | 24.3 | 2.8 | 95 |
+| Z null trim device (xfe.xmtrim) | 24.4 | 2.8 | 95 |
 | NMOS bias diode (xfe.xmndiode) | 17.1 | 1.4 | 96 |
 | PMOS reference of the bias cell (xbias.xmpref) | 16.7 | 1.3 | 95 |
 
@@ -296,12 +301,12 @@ corners with a 5 % derate (flow bench).
 
 | Figure | Value |
 |---|---|
-| Cells after the flow | 231 |
+| Cells after the flow | 240 |
 | Worst setup slack (slow, fast) | 12.66 ns, 13.33 ns |
-| Worst hold slack (slow, fast) | 0.165 ns, 0.125 ns |
+| Worst hold slack (slow, fast) | 0.169 ns, 0.141 ns |
 | Violations after detailed routing | 0 |
 
-These come from the flow bench in the CI run of afc67ec. The controller's
+These come from the flow bench in the CI run of db3e3f0. The controller's
 own bench runs it around the channel model in Icarus (91 checks: codes across the range, an
 empty window, over-range and the window after it, a TEST window, PD in mid-window and the wake
 after it, START during RUNDOWN), and the reset test checks every output for unknown levels
@@ -309,8 +314,7 @@ after reset in eight input states.
 
 ## Open items
 
-These rows of the specification are not met; signoff/pending lists them with their best
-figures, and doc/failures.md gives the attempts.
-
-- null_residual and null_wake_residual (project rows): the Z current left by the null reaches
-  53 nA over mismatch at tt and 56 nA after a wake at ss_cold, against an aim of 30 nA.
+No row is open: signoff/pending holds none in the CI run of db3e3f0. Two rows are met with
+little or no margin: model_agreement reads 2 LSB against its limit of 2 (the transistor codes
+stand 1 to 2 LSB above the model's from 1 pC up), and the every-corner LSB, a stretch row, reads
+85.5 fC at ff_hot against the 82 fC that the specification sets at tt.

@@ -384,17 +384,19 @@ between Cd 2 and 40 pF.
 bench at ss_cold passed 30 minutes, and the model's command 25. The channel deck gave every charge
 a 10 us window, the stretch row conversion_gain_every_corner ran three more channels at the
 default Cd, inject ran two 10 us windows and a third for its code, cdshift and channel_range had
-long windows, the wake bench ran two windows of a channel pair over 22.7 us, and frontend_op
-stepped its windows at 0.5 ns. The windows now run START to START for as long as their charge
-needs (4.2 to 9.0 us), the stretch row reads the two Cd runs at each corner, the inject deck is one
-window and a step, the wake bench is one window of a waking channel beside an awake one, and
-frontend_op steps at 5 ns. Single runs at tt with 7 to 9 others beside them on this machine:
-channel 11.5 minutes (Cd 40 pF; 10 at ss_cold with Cd 2 pF, 9.4 at ff_hot), the model 10.4,
-wake 5.3 (7.0 at ss_cold), cdshift 5.3 at ss_cold, channel_range 4.3, collection 2.4 to 3.2,
-inject 1.7 a Cd value, frontend_op 5.0.
+long windows, and the wake bench ran two windows of a channel pair over 22.7 us. The windows now
+run START to START for as long as their charge needs (4.2 to 9.0 us), the stretch row reads the
+two Cd runs at each corner, the inject deck is one window and a step, and the wake bench is one
+window of a waking channel beside an awake one. Single runs at tt with 7 to 9 others beside them
+on this machine: channel 11.5 minutes (Cd 40 pF; 10 at ss_cold with Cd 2 pF, 9.4 at ff_hot), the
+model 10.4, wake 5.3 (7.0 at ss_cold), cdshift 5.3 at ss_cold, channel_range 4.3, collection 2.4
+to 3.2, inject 1.7 a Cd value. The clean-clone CI of db3e3f0 then took 26 minutes, with 177
+minutes of single-thread runs in the channel's sign-off and its longest run 8.7 minutes (the
+model). frontend_op, which sign-off does not run since no row reads it, now steps its windows at
+5 ns for the crossing runs: 5.0 minutes at tt against 16.3 at 0.5 ns.
 
 **KLU for every deck.** KLU was first set for every deck in the sign-off configuration. It broke
-the ac and loop decks' operating points (Frontend, ac operating point under KLU), and peak_lag ran
+the ac and loop decks' operating points (Channel, ac operating point under KLU), and peak_lag ran
 for 17.5 minutes at tt and was stopped (a copy with the old ARM timing was stopped after 12
 minutes too), against 49 to 57 seconds under Sparse. KLU is now chosen by the channel decks alone (channel, inject, cdshift, channel_range,
 collection, wake), and the inject deck takes as long under either (201 and 202 s at tt).
