@@ -349,7 +349,8 @@ are its cases; V4 and V5 belong to the drawing of the converter, which comes aft
        configurations SIGNOFF PASS, 177 minutes of single-thread runs in the channel's
        sign-off, every run under half its limit (longest: the model 8.7 of 25 minutes, the
        channel 8.3 of 30; README, Sign-off time). Its CPU line read 0.0 because `times` ran
-       in a pipe; that line is fixed after it.
+       in a pipe; with that fixed, the clean-clone run of 7e9279f printed 24 minutes 37 seconds
+       and 169.6 CPU-minutes, both configurations SIGNOFF PASS.
    * - V3
      - wake_code_error read 1 LSB at ss_cold, its limit, and a wake after another sleep read 2.
      - Separating runs at ss_cold (Design failures, Null at wake, given time): TRIM forced to

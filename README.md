@@ -81,7 +81,9 @@ with every run under half its bench's limit: the longest are the channel (8.3 mi
 model (8.7), wake (5.5), cdshift and controller_supply (4.4) and channel_range (3.8). The
 planted faults took 118 s and signoff/frontend.toml under half a minute. The line that .ci/run
 printed for its CPU time read 0.0 there, because `times` ran in a pipe and so reported a
-subshell; it now writes to a file first (commit after db3e3f0).
+subshell; it now writes to a file first. A clean-clone `.ci/run` of 7e9279f, with that fix and the
+records of the run above, printed "CI time: 24 min 37 s, 169.6 CPU-minutes", ended SIGNOFF PASS
+for both configurations, and gave the same figure for every row.
 
 | Bench | Runs | Longest run (min) | Sum (min) | Limit (min) |
 |---|---|---|---|---|
