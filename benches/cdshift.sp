@@ -35,7 +35,7 @@ vtest test_src 0 0
 rtest test_src test 50
 
 * CHANNELS
-xpair vdda vddd vref pd test ctl_start ctl_clk ctl_rst_n
+xpair vdda vddd vref vref pd pd test ctl_start ctl_clk ctl_rst_n
 + xin_small ibias_small inj_small code_small ready_small ovf_small
 + xin_large ibias_large inj_large code_large ready_large ovf_large channel_pair
 

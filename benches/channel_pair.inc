@@ -1,15 +1,16 @@
-* Two channels sharing one d_cosim controller instance, as Icarus runs once a process
+* Two channels sharing one d_cosim controller instance, as Icarus runs once a process. Each has
+* its own VREF pin and PD, which a bench may tie together.
 
-.subckt channel_pair vdda vddd vref pd test ctl_start ctl_clk ctl_rst_n
+.subckt channel_pair vdda vddd vref_a vref_b pd_a pd_b test ctl_start ctl_clk ctl_rst_n
 + xin_a ibias_a inj_a code_a ready_a ovf_a xin_b ibias_b inj_b code_b ready_b ovf_b
-xafe_a vdda vddd 0 xin_a vref ibias_a inj_a pd test xclamp_n_a zreset_n_a hreset_n_a rfopen_a arm_a hold_a rundown_a cmp_a iceslope_afe
-xafe_b vdda vddd 0 xin_b vref ibias_b inj_b pd test xclamp_n_b zreset_n_b hreset_n_b rfopen_b arm_b hold_b rundown_b cmp_b iceslope_afe
+xafe_a vdda vddd 0 xin_a vref_a ibias_a inj_a pd_a test xclamp_n_a zreset_n_a hreset_n_a rfopen_a arm_a hold_a rundown_a cmp_a iceslope_afe
+xafe_b vdda vddd 0 xin_b vref_b ibias_b inj_b pd_b test xclamp_n_b zreset_n_b hreset_n_b rfopen_b arm_b hold_b rundown_b cmp_b iceslope_afe
 
 * SUPPLY SWITCHES AND ISOLATION
 * Each controller runs on its own switched supply behind its own ctrlpower, as in benches/controller.inc.
-xpwr_a vddd 0 pd vddc_a pdc_a xclamp_n_a zreset_n_a hreset_n_a rfopen_a arm_a hold_a rundown_a
+xpwr_a vddd 0 pd_a vddc_a pdc_a xclamp_n_a zreset_n_a hreset_n_a rfopen_a arm_a hold_a rundown_a
 + code7_a code6_a code5_a code4_a code3_a code2_a code1_a code0_a ready_a_pin overflow_a_pin ctrlpower
-xpwr_b vddd 0 pd vddc_b pdc_b xclamp_n_b zreset_n_b hreset_n_b rfopen_b arm_b hold_b rundown_b
+xpwr_b vddd 0 pd_b vddc_b pdc_b xclamp_n_b zreset_n_b hreset_n_b rfopen_b arm_b hold_b rundown_b
 + code7_b code6_b code5_b code4_b code3_b code2_b code1_b code0_b ready_b_pin overflow_b_pin ctrlpower
 
 * CONTROLLERS

@@ -2,6 +2,7 @@ Iceslope wake: a charge 2 us after PD release, against a channel that stayed awa
 .include ../spice/iceslope_afe.spice
 .include rig.inc
 .include channel_rig.inc
+.include channel_pair.inc
 
 .param q=18p cd=40p
 .param sleep=0.1u release=2u
@@ -45,78 +46,19 @@ vtest test_src 0 0
 rtest test_src test 50
 
 * CHANNELS
-* The awake channel stands for the settled one. Its null has run since the operating point, and
-* its controller takes START a clock before the waking one, as a settled window would. The two are
-* copies, so the bench must run without mismatch.
-xafe_wake vdda vddd 0 xin_wake vref_wake ibias_wake inj_wake pd_wake test xclamp_n_wake zreset_n_wake
-+ hreset_n_wake rfopen_wake arm_wake hold_wake rundown_wake cmp_wake iceslope_afe
-xafe_awake vdda vddd 0 xin_awake vref_awake ibias_awake inj_awake pd_awake test xclamp_n_awake
-+ zreset_n_awake hreset_n_awake rfopen_awake arm_awake hold_awake rundown_awake cmp_awake iceslope_afe
+* The awake channel (b) stands for the settled one. Its null has run since the operating point, and
+* its controller takes START a clock before the waking one (a), as a settled window would. The two
+* are copies, so the bench must run without mismatch.
+xpair vdda vddd vref_wake vref_awake pd_wake pd_awake test ctl_start ctl_clk ctl_rst_n
++ xin_wake ibias_wake inj_wake code_wake ready_wake ovf_wake
++ xin_awake ibias_awake inj_awake code_awake ready_awake ovf_awake channel_pair
 * VREF is set as well, since the closed HOLDC reset would otherwise drag the 100 nF decoupling
 * off its level at the operating point.
-.ic v(xafe_wake.holdc)={vdd} v(vref_wake)={vdd/2} v(vref_awake)={vdd/2}
+.ic v(xpair.xafe_a.holdc)={vdd} v(vref_wake)={vdd/2} v(vref_awake)={vdd/2}
 
-* SUPPLY SWITCHES
-xpwr_wake vddd 0 pd_wake vddc_wake pdc_wake xclamp_n_wake zreset_n_wake hreset_n_wake rfopen_wake
-+ arm_wake hold_wake rundown_wake c7_wake c6_wake c5_wake c4_wake c3_wake c2_wake c1_wake c0_wake
-+ ready_pin_wake ovf_pin_wake ctrlpower
-xpwr_awake vddd 0 pd_awake vddc_awake pdc_awake xclamp_n_awake zreset_n_awake hreset_n_awake
-+ rfopen_awake arm_awake hold_awake rundown_awake c7_awake c6_awake c5_awake c4_awake c3_awake
-+ c2_awake c1_awake c0_awake ready_pin_awake ovf_pin_awake ctrlpower
-
-* CONTROLLERS
-* Icarus runs once in an ngspice process, so both controllers are in one d_cosim instance.
-.model pair_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/iceslope_ctrl_pair.vvp"]
-.model pair_adc adc_bridge in_low={vddd/2} in_high={vddd/2}
-.model pair_dac dac_bridge out_low=0 out_high={vddd} t_rise=1n t_fall=1n
-apairin [pdc_wake pdc_awake test ctl_start ctl_clk ctl_rst_n cmp_wake cmp_awake]
-+ [d_pd_wake d_pd_awake d_test d_start d_clk d_rst_n d_cmp_wake d_cmp_awake] pair_adc
-apair [d_pd_wake d_pd_awake d_test d_start d_clk d_rst_n d_cmp_wake d_cmp_awake]
-+ [d_xclamp_n_wake d_zreset_n_wake d_hreset_n_wake d_rfopen_wake d_arm_wake d_hold_wake d_rundown_wake
-+ d_c7_wake d_c6_wake d_c5_wake d_c4_wake d_c3_wake d_c2_wake d_c1_wake d_c0_wake d_ready_wake d_ovf_wake
-+ d_xclamp_n_awake d_zreset_n_awake d_hreset_n_awake d_rfopen_awake d_arm_awake d_hold_awake d_rundown_awake
-+ d_c7_awake d_c6_awake d_c5_awake d_c4_awake d_c3_awake d_c2_awake d_c1_awake d_c0_awake d_ready_awake d_ovf_awake]
-+ pair_cosim
-apairout
-+ [d_xclamp_n_wake d_zreset_n_wake d_hreset_n_wake d_rfopen_wake d_arm_wake d_hold_wake d_rundown_wake
-+ d_c7_wake d_c6_wake d_c5_wake d_c4_wake d_c3_wake d_c2_wake d_c1_wake d_c0_wake d_ready_wake d_ovf_wake
-+ d_xclamp_n_awake d_zreset_n_awake d_hreset_n_awake d_rfopen_awake d_arm_awake d_hold_awake d_rundown_awake
-+ d_c7_awake d_c6_awake d_c5_awake d_c4_awake d_c3_awake d_c2_awake d_c1_awake d_c0_awake d_ready_awake d_ovf_awake]
-+ [a_xclamp_n_wake a_zreset_n_wake a_hreset_n_wake a_rfopen_wake a_arm_wake a_hold_wake a_rundown_wake
-+ c7_wake c6_wake c5_wake c4_wake c3_wake c2_wake c1_wake c0_wake ready_pin_wake ovf_pin_wake
-+ a_xclamp_n_awake a_zreset_n_awake a_hreset_n_awake a_rfopen_awake a_arm_awake a_hold_awake a_rundown_awake
-+ c7_awake c6_awake c5_awake c4_awake c3_awake c2_awake c1_awake c0_awake ready_pin_awake ovf_pin_awake]
-+ pair_dac
-
-* OUTPUT BUFFERS
-* Only the lines into the analog go through kit buffers, on the switched supplies.
-xbuf_xclamp_n_wake xclamp_n_wake a_xclamp_n_wake vddc_wake 0 sg13g2_buf_1
-xbuf_zreset_n_wake zreset_n_wake a_zreset_n_wake vddc_wake 0 sg13g2_buf_1
-xbuf_hreset_n_wake hreset_n_wake a_hreset_n_wake vddc_wake 0 sg13g2_buf_1
-xbuf_rfopen_wake rfopen_wake a_rfopen_wake vddc_wake 0 sg13g2_buf_1
-xbuf_arm_wake arm_wake a_arm_wake vddc_wake 0 sg13g2_buf_1
-xbuf_hold_wake hold_wake a_hold_wake vddc_wake 0 sg13g2_buf_1
-xbuf_rundown_wake rundown_wake a_rundown_wake vddc_wake 0 sg13g2_buf_1
-xbuf_xclamp_n_awake xclamp_n_awake a_xclamp_n_awake vddc_awake 0 sg13g2_buf_1
-xbuf_zreset_n_awake zreset_n_awake a_zreset_n_awake vddc_awake 0 sg13g2_buf_1
-xbuf_hreset_n_awake hreset_n_awake a_hreset_n_awake vddc_awake 0 sg13g2_buf_1
-xbuf_rfopen_awake rfopen_awake a_rfopen_awake vddc_awake 0 sg13g2_buf_1
-xbuf_arm_awake arm_awake a_arm_awake vddc_awake 0 sg13g2_buf_1
-xbuf_hold_awake hold_awake a_hold_awake vddc_awake 0 sg13g2_buf_1
-xbuf_rundown_awake rundown_awake a_rundown_awake vddc_awake 0 sg13g2_buf_1
-
-* CODE READOUT
-bcode_wake code_wake 0 v=(v(c0_wake)>{vddd/2}?1:0) + (v(c1_wake)>{vddd/2}?2:0) + (v(c2_wake)>{vddd/2}?4:0)
-+ + (v(c3_wake)>{vddd/2}?8:0) + (v(c4_wake)>{vddd/2}?16:0) + (v(c5_wake)>{vddd/2}?32:0)
-+ + (v(c6_wake)>{vddd/2}?64:0) + (v(c7_wake)>{vddd/2}?128:0)
-bcode_awake code_awake 0 v=(v(c0_awake)>{vddd/2}?1:0) + (v(c1_awake)>{vddd/2}?2:0) + (v(c2_awake)>{vddd/2}?4:0)
-+ + (v(c3_awake)>{vddd/2}?8:0) + (v(c4_awake)>{vddd/2}?16:0) + (v(c5_awake)>{vddd/2}?32:0)
-+ + (v(c6_awake)>{vddd/2}?64:0) + (v(c7_awake)>{vddd/2}?128:0)
-bready_wake ready_wake 0 v=v(ready_pin_wake)/{vddd}
-
-.save v(code_wake) v(code_awake) v(ready_wake) v(xafe_wake.holdc) v(xafe_awake.holdc) v(vref_wake)
-+ v(vref_awake) v(xafe_wake.trim) v(xafe_awake.trim) v(zreset_n_wake) v(zreset_n_awake)
-+ v(rundown_wake) v(rundown_awake) v(cmp_wake) v(cmp_awake)
+.save v(code_wake) v(code_awake) v(ready_wake) v(xpair.xafe_a.holdc) v(xpair.xafe_b.holdc) v(vref_wake)
++ v(vref_awake) v(xpair.xafe_a.trim) v(xpair.xafe_b.trim) v(xpair.zreset_n_a) v(xpair.zreset_n_b)
++ v(xpair.rundown_a) v(xpair.rundown_b) v(xpair.cmp_a) v(xpair.cmp_b)
 * KLU takes about a seventh off a channel window against Sparse, with the same codes.
 .options klu
 .tran 5n {release+8.75u}
@@ -129,17 +71,17 @@ bready_wake ready_wake 0 v=v(ready_pin_wake)/{vddd}
 .meas tran wake_code find v(code_wake) at={release+8.7u}
 .meas tran settled_code find v(code_awake) at={release+8.7u}
 .meas tran wake_error_lsb param='abs(wake_code-settled_code)'
-.meas tran run_wake when v(rundown_wake)='vddd/2' rise=1
-.meas tran run_awake when v(rundown_awake)='vddd/2' rise=1
+.meas tran run_wake when v(xpair.rundown_a)='vddd/2' rise=1
+.meas tran run_awake when v(xpair.rundown_b)='vddd/2' rise=1
 .meas tran run_lag_ns param='(run_wake-run_awake)*1e9'
-.meas tran held_wake find par('v(xafe_wake.holdc)-v(vref_wake)') when v(rundown_wake)='vddd/2' rise=1
-.meas tran held_awake find par('v(xafe_awake.holdc)-v(vref_awake)') when v(rundown_awake)='vddd/2' rise=1
+.meas tran held_wake find par('v(xpair.xafe_a.holdc)-v(vref_wake)') when v(xpair.rundown_a)='vddd/2' rise=1
+.meas tran held_awake find par('v(xpair.xafe_b.holdc)-v(vref_awake)') when v(xpair.rundown_b)='vddd/2' rise=1
 .meas tran held_error_lsb param='(held_wake-held_awake)/2.93m'
-.meas tran trim_wake find v(xafe_wake.trim) when v(rundown_wake)='vddd/2' rise=1
-.meas tran trim_awake find v(xafe_awake.trim) when v(rundown_awake)='vddd/2' rise=1
+.meas tran trim_wake find v(xpair.xafe_a.trim) when v(xpair.rundown_a)='vddd/2' rise=1
+.meas tran trim_awake find v(xpair.xafe_b.trim) when v(xpair.rundown_b)='vddd/2' rise=1
 .meas tran trim_error_mv param='(trim_wake-trim_awake)*1e3'
-.meas tran trip_wake when v(cmp_wake)='vddd/2' fall=1 td={release+3u}
-.meas tran trip_awake when v(cmp_awake)='vddd/2' fall=1 td={release+3u}
+.meas tran trip_wake when v(xpair.cmp_a)='vddd/2' fall=1 td={release+3u}
+.meas tran trip_awake when v(xpair.cmp_b)='vddd/2' fall=1 td={release+3u}
 .meas tran trip_error_ns param='(trip_wake-run_wake-trip_awake+run_awake)*1e9'
-.meas tran vref_wake_mv find par('(v(vref_wake)-v(vref_awake))*1e3') when v(rundown_wake)='vddd/2' rise=1
+.meas tran vref_wake_mv find par('(v(vref_wake)-v(vref_awake))*1e3') when v(xpair.rundown_a)='vddd/2' rise=1
 .end

@@ -5,9 +5,10 @@
 module channel_model;
 
   // BENCH TIMING
-  // As in the transistor channel bench: START every 10 us from 2 us, the charge 2 us after START
-  // as a rectangle of 400 ns at half amplitude with 5 ns edges, and CODE read 0.5 us before the
-  // next START. +width_ns gives another collection time, at most 1 us, since a longer pulse would
+  // START every 10 us from 2 us, the charge 2 us after START as a rectangle of 400 ns at half
+  // amplitude with 5 ns edges, as in the transistor channel bench, and CODE read 0.5 us before the
+  // next START. The transistor bench sizes its windows by their charge to save time; the model's
+  // windows cost nothing, so they keep one period. +width_ns gives another collection time, at most 1 us, since a longer pulse would
   // still run when TRACK ends.
   localparam real FIRST_NS  = 2000.0;
   localparam real PERIOD_NS = 10000.0;
