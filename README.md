@@ -83,7 +83,9 @@ planted faults took 118 s and signoff/frontend.toml under half a minute. The lin
 printed for its CPU time read 0.0 there, because `times` ran in a pipe and so reported a
 subshell; it now writes to a file first. A clean-clone `.ci/run` of 7e9279f, with that fix and the
 records of the run above, printed "CI time: 24 min 37 s, 169.6 CPU-minutes", ended SIGNOFF PASS
-for both configurations, and gave the same figure for every row.
+for both configurations, and gave the same figure for every row. So did the clean-clone run of
+1eaff18, where the wake bench moved onto the shared channel pair: "CI time: 26 min 39 s, 184.1
+CPU-minutes", both SIGNOFF PASS, the longest run the model at 9.1 minutes.
 
 | Bench | Runs | Longest run (min) | Sum (min) | Limit (min) |
 |---|---|---|---|---|
