@@ -101,21 +101,25 @@ crossings: build
 	$(PYTHON) tools/crossings_report.py
 
 # LAYOUT
-# Magic starts from an empty folder, since a frontend.mag left from an earlier run is read
-# back without its generated subcells. Magic writes rppd without EXTBlock, which is added after.
+# Each drawn block has its own script and its own Magic folder, since a NAME.mag left from an
+# earlier run is read back without its generated subcells. Magic writes rppd without EXTBlock,
+# which is added after.
 MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+DRAWN      := $(filter-out draw,$(basename $(notdir $(wildcard layout/*.tcl))))
 .PHONY: layout layout-png
-layout: build/layout/frontend.gds
-build/layout/frontend.gds: layout/frontend.tcl layout/extblock.py
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/frontend.tcl \
+layout: $(DRAWN:%=build/layout/%.gds)
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
+	rm -rf build/layout/$* && mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
 	  > magic.log 2>&1 < /dev/null
-	@test -s $@ || { tail -n 20 build/layout/magic.log; echo "Magic wrote no GDS"; exit 1; }
+	@test -s build/layout/$*/$*.gds || { tail -n 20 build/layout/$*/magic.log; echo "Magic wrote no GDS for $*"; exit 1; }
+	cp build/layout/$*/$*.gds $@
 	$(PYTHON_EXE) layout/extblock.py $@
 
-layout-png: build/layout/frontend.gds
-	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=doc/frontend_layout.png
+layout-png: $(DRAWN:%=doc/%_layout.png)
+doc/%_layout.png: build/layout/%.gds tools/layout_png.py
+	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@
 
 # PLOTS
 # The datasheet's curves. The codes come from the channel bench of the last `make signoff` (or CI

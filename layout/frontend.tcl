@@ -19,30 +19,7 @@ load frontend
 
 # HELPERS
 
-proc snap {v} { return [expr {round($v*200.0)/200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
-    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc via {layer x y {size 0.3}} {
-    set h [expr {$size/2.0}]
-    rect $layer [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
-}
-
-# generator call with the cell's origin at (x, y)
-proc place {gen name x y args} {
-    box 0 0 0 0
-    magic::gencell sg13g2::$gen $name {*}$args
-    select cell $name
-    set def [instance list celldef]
-    delete
-    getcell $def child 0 0 parent [snap $x]um [snap $y]um
-    identify $name
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 proc uniq {items} {
     set out {}
