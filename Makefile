@@ -121,6 +121,19 @@ layout-png: $(DRAWN:%=doc/%_layout.png)
 doc/%_layout.png: build/layout/%.gds tools/layout_png.py
 	klayout -zz -r tools/layout_png.py -rd gds=$< -rd png=$@
 
+# NODE CAPACITANCE
+# Wiring capacitance of each drawn block's sensitive nodes from its extracted netlist, for the
+# table in doc/blocks.md.
+NODES_frontend   := GAIN GATE MIRROR TAIL ZOUT Z X
+NODES_peakhold   := HOLDC GATE DIN DFB MIRROR
+NODES_rundown    := STEER OUT S10
+NODES_comparator := IN THRESH LOAD STAGE1 STAGE2
+.PHONY: node-caps
+node-caps: netlist layout
+	@$(foreach block,$(DRAWN),signoff extract signoff/$(block).toml > build/extracted_$(block).log 2>&1 \
+	  || { cat build/extracted_$(block).log; exit 1; }; \
+	  $(PYTHON) tools/node_caps.py build/extracted/$(block).spice $(NODES_$(block)) || exit 1;)
+
 # PLOTS
 # The datasheet's curves. The codes come from the channel bench of the last `make signoff` (or CI
 # run) and the model sweep of `make sweep`; the ac and noise benches are run here.
