@@ -27,8 +27,11 @@ XMARMSW ARMSW ARM_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; ARM switch, below t
 XMRESET HOLDC HRESET_H VREF VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; HOLDC to VREF within 0.15 us from either rail
 
 * HOLD CAPACITOR
-XCH1 HOLDC VSS cap_cmim w=33.45u l=33.45u ; four units, 6.83 pF on HOLDC with the gates, junctions and wire
-XCH2 HOLDC VSS cap_cmim w=33.45u l=33.45u ; Chold unit
-XCH3 HOLDC VSS cap_cmim w=33.45u l=33.45u ; Chold unit
-XCH4 HOLDC VSS cap_cmim w=33.45u l=33.45u ; Chold unit
+XCH1 HOLDC VSS cap_cmim w=25.77u l=25.77u ; six 1 pF units and XCHC, near 7 pF on HOLDC with the gates, junctions and wire
+XCH2 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
+XCH3 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
+XCH4 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
+XCH5 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
+XCH6 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
+XCHC HOLDC VSS cap_cmim w=24.8u l=24.8u ; centring unit, about 0.92 pF, sized to centre the LSB; layout/peakhold.tcl sets the same side at its top
 .ends
