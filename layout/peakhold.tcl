@@ -87,9 +87,10 @@ proc jog {net y x1 x2} {
 # MOS DEVICES
 # strips: the nets of the nf+1 source/drain strips left to right ({D S} alternates them),
 # gates: one net or one per finger. An end finger whose gate is on its outer strip is a dummy,
-# tied to that strip in Metal1 at its lower gate contact. Returns the right edge.
+# tied to that strip in Metal1 at its lower gate contact. The bars of the nets in short end
+# only just past their last strip. Returns the right edge.
 
-proc mos {name type w l nf x0 row strips gates} {
+proc mos {name type w l nf x0 row strips gates {short {}}} {
     global left right
     if {[llength $strips] == 2 && $nf > 1} {
         set pair $strips
@@ -117,7 +118,14 @@ proc mos {name type w l nf x0 row strips gates} {
     place sg13_hv_${type}mos $name $cx $cy w $w l $l nf $nf guard 1 viagate 0 viasrc 0 viadrn 0
     set left($name) $x0
     set right($name) [expr {$x0 + 2*$half}]
-    foreach net $low { lowBar $row $net $x0 $right($name) }
+    foreach net $low {
+        set end $right($name)
+        if {$net in $short} {
+            set last [lsearch -exact -all $strips $net]
+            set end [expr {$cx + ([lindex $last end] - $nf/2.0)*$p + 0.3}]
+        }
+        lowBar $row $net $x0 $end
+    }
     foreach net $high { highBar $row $net $x0 $right($name) }
 
     # strips down to their bars
@@ -160,9 +168,9 @@ proc mos {name type w l nf x0 row strips gates} {
 }
 
 # plain device: drain, gate, source as in the netlist; w is per finger
-proc fet {name type size x0 row d g s} {
+proc fet {name type size x0 row d g s {short {}}} {
     lassign $size w l nf
-    return [mos $name $type $w $l $nf $x0 $row [list $d $s] $g]
+    return [mos $name $type $w $l $nf $x0 $row [list $d $s] $g $short]
 }
 
 set gap 2.5
@@ -258,10 +266,11 @@ proc holdArray {} {
 
 # ROW N: NMOS
 # Tail, input pair and cascodes, then the reset and arm devices on HOLDC. The reset and arm
-# stand either side of the column where HOLDC comes up from the array.
+# stand either side of the column where HOLDC comes up from the array. An empty level parts
+# the two pair drains, and another parts DIN from TAIL.
 
 makeRow N 157.5 6 8 \
-    {VSS 0 TAIL 1 DIN 2 DFB 3 ARMSW 3 GATE 4 HOLDC 4 MIRROR 5 VREF 5} \
+    {VSS 0 TAIL 1 GATE 2 HOLDC 2 DIN 3 MIRROR 3 VREF 3 ARMSW 3 DFB 5} \
     {IN 0 VBN 0 HOLD_HB 0 PD_HB 0 HRESET_H 0 ARM_H 0 HOLDC 2}
 
 set x 0.0
@@ -299,12 +308,13 @@ highBar N HOLDC $right(XMPAIR) [expr {$holdX+0.15}]
 
 # ROW P: PMOS
 # Mirror over the cascodes, then the charging device over the HOLDC column and the rest of
-# the GATE devices. GATE runs on one bar under the row and one over the charging devices.
+# the GATE devices, with the long clamp last so that GATE stops at its drain. GATE runs on one
+# bar under the row and one over the charging devices, with empty levels either side.
 
 set nBandTop [expr {[highY N HOLDC] + 0.15}]
-makeRow P [expr {$nBandTop + 2.85}] 3 5 \
-    {VDDA 0 GATE 1 MIRROR 2 HOLDC 2 SENSE 2} \
-    {MIRROR 0 GATE 0 HOLD_HB 0 PD_HB 0 SENSE 0}
+makeRow P [expr {$nBandTop + 2.85}] 5 5 \
+    {VDDA 0 GATE 2 MIRROR 4 HOLDC 4 SENSE 4} \
+    {MIRROR 0 GATE 0 HOLD_HB 0 PD_HB 1 SENSE 0}
 
 set strips {VDDA VDDA}
 set gates {VDDA}
@@ -319,16 +329,17 @@ set x [next [mos XMMIRROR p 5 0.7 18 [expr {$holdX - 26.0}] P $strips $gates]]
 set x [next [fet XMCHARGE p {3.2 0.45 1} $x P HOLDC GATE VDDA]]
 set x [next [fet XMSENSE p {2 0.45 1} $x P SENSE GATE VDDA]]
 set x [next [fet XMDIODE p {1 0.45 1} $x P GATE GATE VDDA]]
-set x [next [fet XMCLAMP p {0.5 10 1} $x P GATE SENSE VDDA]]
-set x [next [fet XMPD p {0.5 0.45 1} $x P GATE PD_HB VDDA]]
-set x [next [fet XMHOLD p {0.5 0.45 1} $x P GATE HOLD_HB VDDA]]
+
+# XMHOLD and XMPD on one shared GATE strip
+set x [next [mos XMHOLDPD p 0.5 0.45 2 $x P {VDDA GATE VDDA} {HOLD_HB PD_HB}]]
+set x [next [fet XMCLAMP p {0.5 10 1} $x P GATE SENSE VDDA GATE]]
 
 # row P joins
-foreach {from to} {XMMIRROR XMCHARGE XMCHARGE XMSENSE XMSENSE XMDIODE XMDIODE XMCLAMP XMCLAMP XMPD XMPD XMHOLD} {
+foreach {from to} {XMMIRROR XMCHARGE XMCHARGE XMSENSE XMSENSE XMDIODE XMDIODE XMHOLDPD XMHOLDPD XMCLAMP} {
     bridge P low VDDA $from $to
 }
 lowBar P GATE $right(XMMIRROR) $left(XMDIODE)
-foreach {from to} {XMDIODE XMCLAMP XMCLAMP XMPD XMPD XMHOLD} { bridge P low GATE $from $to }
+foreach {from to} {XMDIODE XMHOLDPD XMHOLDPD XMCLAMP} { bridge P low GATE $from $to }
 bridge P high GATE XMCHARGE XMSENSE
 bridge P high GATE XMSENSE XMDIODE
 
@@ -379,13 +390,13 @@ riser GATE $x [lowY P GATE] [highY P GATE]
 
 # control lines
 set holdFrom [expr {$left(XMCIN) + 0.9}]
-set holdTo [expr {$left(XMHOLD) + 0.3}]
+set holdTo [expr {$left(XMHOLDPD) + 0.3}]
 riser HOLD_HB $holdFrom [highY N HOLD_HB] $jogHold 3 4
 jog HOLD_HB $jogHold $holdFrom $holdTo
 riser HOLD_HB $holdTo $jogHold [highY P HOLD_HB] 4 3
 
 set pdFrom [expr {$left(XMCFB) + 0.9}]
-set pdTo [expr {$left(XMPD) + 0.3}]
+set pdTo [expr {$left(XMHOLDPD) + 0.9}]
 riser PD_HB $pdFrom [highY N PD_HB] $jogPD 3 4
 jog PD_HB $jogPD $pdFrom $pdTo
 riser PD_HB $pdTo $jogPD [highY P PD_HB] 4 3
