@@ -378,7 +378,7 @@ riser HOLDC $exitX $exitY [lowY N HOLDC] 0 3
 riser HOLDC $exitX [lowY N HOLDC] [highY N HOLDC]
 riser HOLDC $exitX [highY N HOLDC] [lowY P HOLDC]
 
-# pair dummies and the tail on TAIL are joined below; GATE and MIRROR rise from the cascodes
+# GATE and MIRROR up from the cascodes, and the two diode connections
 set x [expr {$left(XMCIN) + 0.3}]
 riser GATE $x [lowY N GATE] [lowY P GATE]
 set x [expr {$left(XMCFB) + 0.3}]
