@@ -7,9 +7,9 @@ source [file join [file dirname [info script]] draw.tcl]
 # Generator devices with guard 1 and no vias of their own. Strips and gates are counted from
 # the left; pads and ring edges are given by side (top or bottom, left or right).
 
-proc device {name type w l nf x y} {
+proc device {name type w l nf x y args} {
     global dev
-    place sg13_hv_${type}mos $name $x $y w $w l $l nf $nf guard 1 viagate 0 viasrc 0 viadrn 0
+    place sg13_hv_${type}mos $name $x $y w $w l $l nf $nf guard 1 viagate 0 viasrc 0 viadrn 0 {*}$args
     set dev($name) [list $x $y $w $l $nf]
 }
 
@@ -66,7 +66,7 @@ proc bar {y x1 x2} { rect metal3 [expr {$x1-0.15}] [expr {$y-0.15}] [expr {$x2+0
 proc stripEnd {name i y} {
     global dev
     lassign $dev($name) x cy w
-    set off [expr {max(0.05, $w/2.0 - 0.2)}]
+    set off [expr {max(0.0, $w/2.0 - 0.25)}]
     return [expr {$y < $cy ? $cy - $off : $cy + $off}]
 }
 
@@ -114,6 +114,11 @@ proc padVia {name i side {dx 0}} {
     rect via1 [expr {$x-0.115}] [expr {$py-0.105}] [expr {$x+0.115}] [expr {$py+0.105}]
 }
 
+# Metal2 between two pad vias at x
+proc padLine {x y1 y2} {
+    rect metal2 [expr {$x-0.115}] [expr {min($y1, $y2)-0.145}] [expr {$x+0.115}] [expr {max($y1, $y2)+0.145}]
+}
+
 # short gate pads grow to the Metal1 area
 proc padArea {name i side} {
     set x [gateX $name $i]
@@ -146,11 +151,20 @@ proc stripRing {name i} {
     rect metal1 $x [expr {$cy-0.15}] [ringX $name $side] [expr {$cy+0.15}]
 }
 
+# via onto the guard ring above or below, set 0.05 um outwards to clear the gate pads
+proc ringVia {name side x} {
+    global dev
+    lassign $dev($name) cx y w
+    set offset [expr {$w/2.0 + 0.64}]
+    set ry [expr {$side eq "top" ? $y + $offset : $y - $offset}]
+    via via1 $x $ry
+    return $ry
+}
+
 # an inner strip onto the guard ring above or below it
 proc stripRingVia {name i side} {
-    set ry [ringY $name $side]
-    stripDrop $name $i $ry 0.15
-    via via1 [stripX $name $i] $ry
+    set x [stripX $name $i]
+    stripDrop $name $i [ringVia $name $side $x] 0.15
 }
 
 # Metal1 strap between two guard rings side by side at height y
@@ -182,7 +196,7 @@ identify XRPED
 # The tail under the left half of the pair, its drains under two of the pair's TAIL strips.
 # The chain runs from THRESH under the centre of the pair to VSS at its right end.
 
-set row1 [expr {$resY + 3.45}]
+set row1 [expr {$resY + 3.55}]
 device XMTAIL n 2 2 4 [expr {$pairX - 7.14}] $row1
 device XMCHAIN n 2 2 10 [expr {$pairX + 11.9}] $row1
 
@@ -271,7 +285,7 @@ stripTo XMSINK 1 $stage2Y
 padVia XMOUTN 0 top 0.45
 padVia XMOUTP 0 bottom 0.45
 set stage2X [expr {$invX + 0.45}]
-rect metal2 [expr {$stage2X-0.115}] [padY XMOUTN top] [expr {$stage2X+0.115}] [padY XMOUTP bottom]
+padLine $stage2X [padY XMOUTN top] [padY XMOUTP bottom]
 via via2 $stage2X $stage2Y
 bar $stage2Y [stripX XMGAIN 1] [stripX XMSINK 1]
 
@@ -282,22 +296,25 @@ set outHigh [stripEnd XMOUTP 0 -1e6]
 stripJoin XMOUTN 0 XMOUTP 0
 
 # VBN
-strap XMTAIL bottom 0 3
+strap XMTAIL top 0 3
 strap XMCHAIN bottom 0 9
-gateTo XMTAIL 1 bottom $vbnY
+padVia XMTAIL 1 top
+set tailVbn [gateX XMTAIL 1]
+padLine $tailVbn [padY XMTAIL top] $vbnY
+via via2 $tailVbn $vbnY
 gateTo XMCHAIN 1 bottom $vbnY
 bar $vbnY 0.15 [gateX XMCHAIN 1]
 strap XMSINK bottom 0 1
 padVia XMCHAIN $sinkGate top
 padVia XMSINK 0 bottom
 set sinkVbn [gateX XMCHAIN $sinkGate]
-rect metal2 [expr {$sinkVbn-0.115}] [padY XMCHAIN top] [expr {$sinkVbn+0.115}] [padY XMSINK bottom]
+padLine $sinkVbn [padY XMCHAIN top] [padY XMSINK bottom]
 
 # PD_HB
 set topY [expr {[ringY XMMIR top] + 0.8}]
 set pdGate [gateX XMPD 0]
 padVia XMPD 0 top
-rect metal2 [expr {$pdGate-0.115}] [padY XMPD top] [expr {$pdGate+0.115}] $topY
+padLine $pdGate [padY XMPD top] $topY
 padArea XMPD 0 bottom
 
 # UNUSED PADS
@@ -321,14 +338,14 @@ ringsAcross XMPAIR XMOUTN [centreY XMOUTN]
 ringsAcross XMOUTN XMSINK [centreY XMOUTN]
 
 # VDDA
-# The dummies' gates join the strips beside them along the top pad row.
-strap XMMIR top 0 0 {0 1}
-strap XMMIR top 5 5 {5 6}
+# The dummies' gates join the end strips along the bottom pad row.
+strap XMMIR bottom 0 0 {0}
+strap XMMIR bottom 5 5 {6}
 stripRing XMMIR 0
 stripRing XMMIR 6
+foreach i {1 3 5} { stripRingVia XMMIR $i top }
 set vddX [stripX XMMIR 3]
 stripDrop XMMIR 3 $topY 0.15
-via via1 $vddX [ringY XMMIR top]
 stripRing XMGAIN 0
 stripRing XMPD 1
 stripRing XMOUTP 1
@@ -339,8 +356,8 @@ ringsAcross XMPD XMOUTP $pmosRow
 
 # PORTS
 set vssX [expr {[ringX XMTAIL left] + 0.5}]
-via via1 $vssX [ringY XMTAIL bottom]
-portLabel VSS metal2 [expr {$vssX-0.15}] [expr {$vbnY-0.9}] [expr {$vssX+0.15}] [ringY XMTAIL bottom]
+set vssY [ringVia XMTAIL bottom $vssX]
+portLabel VSS metal2 [expr {$vssX-0.15}] [expr {$vbnY-0.9}] [expr {$vssX+0.15}] $vssY
 portLabel VBN metal3 0.0 [expr {$vbnY-0.15}] 1.0 [expr {$vbnY+0.15}]
 portLabel IN metal3 0.0 [expr {$inY-0.15}] 1.0 [expr {$inY+0.15}]
 set right [expr {$resX + $resHalf}]
