@@ -208,9 +208,10 @@ set row2 [expr {$row1 + 7.98}]
 device XMPAIR n 10 2 10 $pairX $row2
 
 # ROW 3: MIRROR
-# Fingers D A A B B D: XMLOAD (A) and XMMIRROR (B), each as two 3 um fingers round a VDDA strip.
-# Dummies on LOAD and STAGE1 at the ends added 13 ns of delay, so the end strips are VDDA and
-# the dummies sit wholly on VDDA. The mirror's LOAD and STAGE1 strips stand over the pair's.
+# Fingers D A A B B D: XMLOAD (A) and XMMIRROR (B), each as two 3 um fingers on either side of
+# its drain strip. End dummies on LOAD and STAGE1 added 13 ns to the extracted delay at tt, so the
+# end strips are VDDA and the dummies sit wholly on VDDA. The mirror's LOAD and STAGE1 strips
+# stand over the pair's.
 
 set row3 [expr {$row2 + 5.77 + 1.0 + 2.86}]
 device XMMIR p 3 2 6 [expr {$pairX - 4.76}] $row3
