@@ -16,8 +16,8 @@ XMP10 THRESH VBN P9 VSS sg13_hv_nmos w=2u l=2u ng=1 ; series unit
 XMTAIL TAIL VBN VSS VSS sg13_hv_nmos w=8u l=2u ng=4 ; four units, 40 uA, for the speed of the larger pair
 XMIN LOAD IN TAIL VSS sg13_hv_nmos w=40u l=2u ng=4 ; input, on HOLDC; 80 um2 so the pair offset is near 1 mV
 XMREF STAGE1 THRESH TAIL VSS sg13_hv_nmos w=40u l=2u ng=4 ; threshold side, same as XMIN
-XMLOAD LOAD LOAD VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 ; mirror diode, long so its gm and its share of the offset stay small
-XMMIRROR STAGE1 LOAD VDDA VDDA sg13_hv_pmos w=6u l=2u ng=1 ; mirror output
+XMLOAD LOAD LOAD VDDA VDDA sg13_hv_pmos w=6u l=2u ng=2 ; mirror diode, long so its gm and its share of the offset stay small; two fingers, so the end dummies sit wholly on VDDA
+XMMIRROR STAGE1 LOAD VDDA VDDA sg13_hv_pmos w=6u l=2u ng=2 ; mirror output
 
 * GAIN STAGE
 XMGAIN STAGE2 STAGE1 VDDA VDDA sg13_hv_pmos w=3u l=1u ng=1 ; the mirror's W/L at 20 uA, small to keep STAGE1 fast; its offset is divided by the first stage gain

@@ -33,5 +33,5 @@ XCH3 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
 XCH4 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
 XCH5 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
 XCH6 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
-XCHC HOLDC VSS cap_cmim w=24.8u l=24.8u ; centring unit, about 0.92 pF, sized to centre the LSB; layout/peakhold.tcl sets the same side at its top
+XCHC HOLDC VSS cap_cmim w=24.5u l=24.5u ; centring unit, about 0.9 pF, sized to centre the LSB; layout/peakhold.tcl sets the same side at its top
 .ends

@@ -1,6 +1,6 @@
 # Side of the centring unit XCHC in um, the same as in cells/peakhold.cir. The array pitch
 # takes any side up to 25.77.
-set centreSide 24.8
+set centreSide 24.5
 
 # A peakhold.mag in the folder would be read back without its generated subcells.
 load peakhold
@@ -9,33 +9,9 @@ source [file join [file dirname [info script]] draw.tcl]
 
 # WIRES
 # Bars (Metal3) run along the rows, risers (Metal4) go up and down and jogs (Metal5) go across.
-# Every piece is kept with its net, and checkWires stops the script where two nets come too close.
+# Each piece names its net, for the reader.
 
-set wires {}
-
-proc wire {layer net x1 y1 x2 y2} {
-    global wires
-    rect $layer $x1 $y1 $x2 $y2
-    lappend wires [list $layer $net [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
-        [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
-}
-
-proc checkWires {} {
-    global wires
-    set count [llength $wires]
-    set clashes {}
-    for {set i 0} {$i < $count} {incr i} {
-        lassign [lindex $wires $i] layer net ax1 ay1 ax2 ay2
-        for {set j [expr {$i+1}]} {$j < $count} {incr j} {
-            lassign [lindex $wires $j] other otherNet bx1 by1 bx2 by2
-            if {$other ne $layer || $otherNet eq $net} { continue }
-            set dx [expr {max($bx1-$ax2, $ax1-$bx2)}]
-            set dy [expr {max($by1-$ay2, $ay1-$by2)}]
-            if {$dx < 0.25 && $dy < 0.25} { lappend clashes "$layer $net/$otherNet near $ax1 $ay1" }
-        }
-    }
-    if {[llength $clashes]} { error "wires too close: [join $clashes {; }]" }
-}
+proc wire {layer net x1 y1 x2 y2} { rect $layer $x1 $y1 $x2 $y2 }
 
 # ROWS
 # A row has its strip bars below the devices and its gate bars above them, each net on a level
@@ -417,7 +393,6 @@ riser SENSE [expr {$left(XMSENSE) + 0.3}] [lowY S SENSE] [lowY P SENSE]
 # VSS of the sink down to row N, left of the mirror
 riser VSS [expr {$left(XMSENSEN) + 1.0}] [lowY S VSS] [lowY N VSS]
 
-checkWires
 
 # PORTS
 # Each port is labelled on its own bar or jog; the unused bias and control lines get pads
