@@ -1,6 +1,11 @@
 drawn comparator delay on the rundown ramp
 .include ../rig.inc
 
+* The drawn pedestal resistor's body is extracted as a net that only capacitance joins to the
+* others. That left the operating point singular at ff, 3.6 V, -20 C, so every node gets a
+* 1e12 ohm shunt, which draws at most 4 pA.
+.options rshunt=1e12
+
 * FIXTURES
 * The bias cell and the lvldn shifter are simulated from their schematics. Their netlists are
 * written as top levels, so they are wrapped here.

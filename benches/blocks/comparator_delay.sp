@@ -1,6 +1,11 @@
 comparator delay on the rundown ramp
 .include ../rig.inc
 
+* The drawn pedestal resistor's body is extracted as a net that only capacitance joins to the
+* others. That left the operating point singular at ff, 3.6 V, -20 C, so every node gets a
+* 1e12 ohm shunt, which draws at most 4 pA.
+.options rshunt=1e12
+
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
