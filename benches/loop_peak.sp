@@ -54,7 +54,7 @@ isink holdc 0 {charge_current}
 .ends tracking
 
 * CASES
-* 0.5, 1.7 and 20 uA charge 6.8 pF at 0.07 mV/ns (the top of a 1 pC pulse), 0.25 mV/ns and 3 mV/ns.
+* 0.5, 1.7 and 20 uA charge 7.3 pF at 0.07 mV/ns (the top of a 1 pC pulse), 0.23 mV/ns and 2.7 mV/ns.
 xslow vdda vref vbn vbnc vbp vbpc pd_h pd_hb arm_h arm_hb hold_h hold_hb hreset_h hreset_hb tracking charge_current=0.5u
 xmid vdda vref vbn vbnc vbp vbpc pd_h pd_hb arm_h arm_hb hold_h hold_hb hreset_h hreset_hb tracking charge_current=1.7u
 xfast vdda vref vbn vbnc vbp vbpc pd_h pd_hb arm_h arm_hb hold_h hold_hb hreset_h hreset_hb tracking charge_current=20u

@@ -110,14 +110,14 @@ let lag_ramp_ns = (ramp_held_at-ramp_in_at)*1e9
 
 * OFFSET AND DROOP
 * The offset is the held level of the empty window against IN. The droop runs over the 5 us of a
-* full rundown, and the leak is read from it on the 6.83 pF of HOLDC.
+* full rundown, and the leak is read from it on the 7.27 pF of HOLDC (chold_pf of the model bench at tt).
 meas tran zero_in find v(z0) at=3.4u
 meas tran zero_held find v(h0) at=3.4u
 let offset_mv = (zero_held-zero_in)*1000
 meas tran droop_start find v(h18) at=3.4u
 meas tran droop_end find v(h18) at=8.4u
 let droop_mv = (droop_start-droop_end)*1000
-let leak_na = droop_mv*1e-3*6.83e-12/5e-6*1e9
+let leak_na = droop_mv*1e-3*7.27e-12/5e-6*1e9
 
 * SUPPLY
 meas tran supply_track avg i(vmeter) from=2.6u to=3.1u

@@ -377,6 +377,43 @@ bench reads a current gain of 0.998 (0.992 at Z = VREF + 0.85 V) and 4.2 ns of l
 between Cd 2 and 40 pF.
 
 
+## Converter layout
+
+**Peak detector offset after the first drawing.** The first drawn peak detector passed DRC and
+LVS, but its held offset against a 0.4 V step rose to 1.28 mV at tt and 2.27 mV at ff_hot, against
+-0.61 and -0.16 mV on the schematic. HOLDC overshot the input by 3.4 mV in TRACK (1.46 mV on the
+schematic), because GATE carried 31.8 fF and MIRROR 30.3 fF of wiring, most of it from GATE
+running 67 um beside VDDA. Empty levels now stand either side of GATE and between the pair
+drains, the GATE bar stops at the clamp's drain, and XMHOLD and XMPD share one GATE strip. GATE
+fell to 20.3 fF, DIN to 13.2 and DFB to 13.0 fF, and the offset to -0.30 mV at tt.
+
+**Comparator delay with the mirror dummies on its drains.** The first drawn comparator read 43.9
+to 44.3 ns of delay against 40, because the mirror's end dummies sat on LOAD and STAGE1. Runs on
+copies of the extracted deck at tt read 31.1 ns without the PMOS dummies and 22.7 ns without
+STAGE1's wiring, and no change without the tail dummies. The mirror is now two fingers a side
+with its dummies wholly on VDDA (ng=2 in the cell), and STAGE1 is shorter with wider spacing, 5.2
+against 10.4 fF. The delay is 27.3 ns at tt, within 0.3 ns of the schematic.
+
+**Comparator output on the pair.** Once the mirror moved, the output inverter's NMOS landed on the
+pair, and LVS found VSS shorted to OUT. The inverter now stands clear of the pair's guard ring.
+
+**Design rules of the first drafts.** Metal2 ending at a via without endcap (M2.c1), Metal1 beside
+a port patch that made a guard ring wide (M1.e), Metal2 spacing between STEER, VREF and RUN_H
+(M2.b), strip vias too near the strip ends (V1.c1), Metal1 between a VDDA strap and a gate pad and
+between ring vias and gate pads (M1.b), and thick oxide beside the resistor ring (TGO.b). Each was
+moved in its script. The generator's topc 0 and botc 0 freed room at the pad rows but drew gates
+that fail pSD.i/j and broke LVS, so they are not used.
+
+**Comparator operating point at ff, 3.6 V, -20 C.** With the drawn comparator, the
+comparator_delay deck's operating point failed gmin and source stepping at the crossing
+ff_cold_high and fell back to a transient one that left VREF at 1.27 V, so no delay was measured.
+The extracted pedestal resistor's body is a net that only capacitance joins to the others (the
+extraction hangs it on 1e15 ohm), and the run converged once that net was taken out of a copy of
+the deck, or with a 1e12 ohm shunt on every node (ngspice's rshunt). Both comparator decks now set
+rshunt, and read the same delays at tt, ss_cold and ff_hot as before, with 25.4 ns at
+ff_cold_high.
+
+
 ## Sign-off time
 
 **CI past its time.** A clean-clone CI of d2049ad on an idle 8-core machine took 97 minutes and
