@@ -112,7 +112,9 @@ stays listed beside the check that such a START starts the wake window.
 make test        # netlists the schematics, draws the front end, builds the controller, runs the tests
 make demo        # runs the channel bench at the typical corner and prints its codes
 make crossings   # the short benches, the channel and the inject bench at six crossings (doc/crossings.md)
-make layout-png  # renders doc/frontend_layout.png from the drawn front end
+make layout      # draws every block of layout/ in Magic into build/layout/NAME.gds
+make layout-png  # renders doc/NAME_layout.png from each drawn block
+make node-caps   # wiring capacitance of each drawn block's sensitive nodes (doc/blocks.md)
 make logic       # the controller bench around the channel model, and the reset test, in Icarus
 make sweep       # the model over 2,001 charges at tt, ss_cold and ff_hot: DNL, INL, missing codes
 make plots       # the datasheet's plots in doc/plots, from bench output (needs matplotlib)
@@ -122,8 +124,9 @@ make collection  # conversion gain against collection time from the model (doc/p
 The datasheet is doc/datasheet.md. Its electrical table is written by `tools/datasheet_table.py`
 from the spec/values.csv files of a sign-off run.
 
-The sign-off tool `signoff` is needed as well: CI runs `signoff run` on signoff/frontend.toml and
-signoff/iceslope.toml after `make test`, and only a run whose last line reads SIGNOFF PASS is
+The sign-off tool `signoff` is needed as well: CI runs `signoff run` on every configuration in
+signoff/ after `make test` (the four drawn blocks, each on its own, and the channel in
+signoff/iceslope.toml), and only a run whose last line reads SIGNOFF PASS is
 signed off. A run that ends SIGNOFF OPEN has failed only on the items listed in
 `signoff/pending`. The build needs ngspice 45 with d_cosim and Icarus (ivlng), xschem, Magic,
 KLayout with its Python module (`$PYTHON_EXE`), Icarus Verilog, Python 3 with pytest and PyYAML,
@@ -136,14 +139,15 @@ SG13G2 PDK under `PDK_ROOT`. `make plots` also needs matplotlib.
 |---|---|
 | `cells/` | device list of each leaf cell, one device a line with the reason for its size |
 | `xschem/` | the leaf cells as xschem schematics, typed out from `cells/` by `tools/sch_from_cir.py` |
-| `layout/frontend.tcl` | the front end drawn with the kit's Magic generators and routed by hand; `layout/extblock.py` adds EXTBlock over the rppd bodies |
+| `layout/` | one Magic Tcl script a drawn block (frontend, peakhold, rundown, comparator) placing the kit's generators and routed by hand, with `draw.tcl` for the drawing primitives; `layout/extblock.py` adds EXTBlock over the rppd bodies |
 | `spice/iceslope_afe.spice` | the analog front end above the leaf cells, hand-written |
 | `rtl/iceslope_ctrl.sv` | the conversion controller |
 | `model/iceslope_channel.sv` | the real-number model of the analog channel, with parameters from block runs |
 | `flow/` | the controller through the kit's stock OpenROAD flow (`flow/run.sh`) |
 | `benches/` | ngspice benches of the specification's rows, block benches in `benches/blocks/`, the model's block decks and Icarus bench in `benches/model/`, the controller bench in `benches/logic/` |
 | `tools/codes.py` | LSB, INL and conversion count from the codes of the channel bench |
-| `tools/rules.py` | LU.b and the wide-metal spacing rules measured on the drawn front end |
+| `tools/rules.py` | LU.b and the wide-metal spacing rules measured on each drawn block |
+| `tools/node_caps.py` | the wiring capacitance of named nets in an extracted netlist |
 | `tools/crossings.py`, `tools/crossings_report.py` | the crossing configuration and the report written from its logs |
 | `tools/layout_png.py` | renders the drawn front end to a PNG |
 | `tools/model_bench.py`, `tools/sweep.py` | the model bench (block runs, model, transistor channel) and the linearity sweep |
