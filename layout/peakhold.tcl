@@ -63,17 +63,21 @@ proc jog {net y x1 x2} {
 # MOS DEVICES
 # strips: the nets of the nf+1 source/drain strips left to right ({D S} alternates them),
 # gates: one net or one per finger. An end finger whose gate is on its outer strip is a dummy,
-# tied to that strip in Metal1 at its lower gate contact. The bars of the nets in short end
-# only just past their last strip. Returns the right edge.
+# tied to that strip in Metal1 at its lower gate contact. Options, each a list of nets: short
+# (bars end just past their last strip), tight (bars span their own strips only), up (strips
+# go up to a bar over the device), both (strips go down and up) and open (strips left to the
+# caller). Returns the right edge.
 
-proc mos {name type w l nf x0 row strips gates {short {}}} {
-    global left right
+proc mos {name type w l nf x0 row strips gates {options {}}} {
+    global left right stripX gateX deviceY
     if {[llength $strips] == 2 && $nf > 1} {
         set pair $strips
         set strips {}
         for {set i 0} {$i <= $nf} {incr i} { lappend strips [lindex $pair [expr {$i % 2}]] }
     }
     if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] }
+    foreach key {short tight up both open down tie} { set $key {} }
+    dict for {key value} $options { set $key $value }
     set body [expr {$type eq "n" ? "VSS" : "VDDA"}]
     set p [expr {$l + 0.38}]
     set smax [expr {$nf*$p/2.0}]
@@ -81,42 +85,109 @@ proc mos {name type w l nf x0 row strips gates {short {}}} {
     set tied {}
     if {$nf > 2 && [lindex $gates 0] eq [lindex $strips 0]} { lappend tied 0 }
     if {$nf > 2 && [lindex $gates end] eq [lindex $strips end]} { lappend tied [expr {$nf-1}] }
-    set low [lsort -unique [concat $strips [list $body]]]
+    set low {}
     set high {}
+    if {$body in $up} { lappend high $body } else { lappend low $body }
+    foreach net $strips {
+        if {$net ni $up && $net ni $open && $net ni $tie && $net ni $low} { lappend low $net }
+    }
     for {set i 0} {$i < $nf} {incr i} {
-        if {$i ni $tied && [lindex $gates $i] ni $high} { lappend high [lindex $gates $i] }
+        set net [lindex $gates $i]
+        if {$i in $tied} continue
+        if {$net in $down} {
+            if {$net ni $low} { lappend low $net }
+        } elseif {$net ni $high} {
+            lappend high $net
+        }
+    }
+    foreach net [concat $up $both] {
+        if {$net ni $high} { lappend high $net }
     }
 
+    # a device stands on the row base, or in a hanging row hangs from the first gate bar
+    global rowBase rowLevels rowHang
     set half [expr {$smax + 1.3}]
     set cx [expr {$x0 + $half}]
     set ring [expr {$w/2.0 + 0.67}]
-    set cy [expr {[lowY $row $body] + 0.5 + $ring}]
+    if {[info exists rowHang($row)]} {
+        set cy [expr {[highY $row $rowHang($row)] - 0.5 - $ring}]
+    } else {
+        set cy [expr {$rowBase($row) + ($rowLevels($row) - 1)*0.6 + 0.5 + $ring}]
+    }
     place sg13_hv_${type}mos $name $cx $cy w $w l $l nf $nf guard 1 viagate 0 viasrc 0 viadrn 0
     set left($name) $x0
     set right($name) [expr {$x0 + 2*$half}]
-    foreach net $low {
-        set end $right($name)
-        if {$net in $short} {
-            set last [lsearch -exact -all $strips $net]
-            set end [expr {$cx + ([lindex $last end] - $nf/2.0)*$p + 0.3}]
-        }
-        lowBar $row $net $x0 $end
-    }
-    foreach net $high { highBar $row $net $x0 $right($name) }
-
-    # strips down to their bars
+    set deviceY($name) $cy
     for {set i 0} {$i <= $nf} {incr i} {
-        set x [expr {$cx + ($i - $nf/2.0)*$p}]
-        set y [lowY $row [lindex $strips $i]]
-        rect via1 [expr {$x-0.1}] [expr {$cy-0.1}] [expr {$x+0.1}] [expr {$cy+0.1}]
-        rect metal2 [expr {$x-0.1}] [expr {$cy+0.15}] [expr {$x+0.1}] $y
-        via via2 $x $y
+        set stripX($name,$i) [expr {$cx + ($i - $nf/2.0)*$p}]
+    }
+    for {set i 0} {$i < $nf} {incr i} {
+        set gateX($name,$i) [expr {$cx + ($i + 0.5 - $nf/2.0)*$p}]
+    }
+
+    # bars, over the whole device unless kept to their own strips or gates
+    foreach side {low high} {
+        foreach net [set $side] {
+            set from $x0
+            set to $right($name)
+            if {$net in $tight || $net in $short} {
+                set xs {}
+                foreach i [lsearch -exact -all $strips $net] { lappend xs $stripX($name,$i) }
+                if {($side eq "high") == ($net ni $down)} {
+                    foreach i [lsearch -exact -all $gates $net] {
+                        if {$i ni $tied} { lappend xs $gateX($name,$i) }
+                    }
+                }
+                set xs [lsort -real $xs]
+                set to [expr {[lindex $xs end] + 0.3}]
+                if {$net in $tight} { set from [expr {[lindex $xs 0] - 0.3}] }
+            }
+            ${side}Bar $row $net $from $to
+        }
+    }
+
+    # strips to their bars, each from the end of the strip that faces its bar
+    set reach [expr {$w/2.0 - 0.25}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set net [lindex $strips $i]
+        set x $stripX($name,$i)
+        if {$net in $open} continue
+        if {$net in $tie} {
+            # source onto the guard ring in Metal1, clear of the gate contacts
+            set side [expr {$i == 0 ? -1 : 1}]
+            set edge [expr {$cx + $side*($smax + 0.48)}]
+            set reachY [expr {max($w/2.0 - 0.35, 0.15)}]
+            rect metal1 $x [expr {$cy-$reachY}] $edge [expr {$cy+$reachY}]
+            continue
+        }
+        if {$net ni $up} {
+            set y [expr {$cy - $reach}]
+            rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+            rect metal2 [expr {$x-0.1}] [expr {$y+0.15}] [expr {$x+0.1}] [lowY $row $net]
+            via via2 $x [lowY $row $net]
+        }
+        if {$net in $up || $net in $both} {
+            set y [expr {$cy + $reach}]
+            rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+            set next {}
+            foreach j [list [expr {$i-1}] $i] {
+                if {$p < 1.0 && $j >= 0 && $j < $nf && $j ni $tied && [lindex $gates $j] eq $net} { set next $j }
+            }
+            if {$next ne ""} {
+                # too close for a strip via of its own, so the strip joins its gate's riser
+                set top [expr {$cy + $w/2.0 + 0.22}]
+                rect metal2 [expr {$x-0.1}] [expr {$y-0.15}] $gateX($name,$next) [expr {$top+0.1}]
+            } else {
+                rect metal2 [expr {$x-0.1}] [expr {$y-0.15}] [expr {$x+0.1}] [highY $row $net]
+                via via2 $x [highY $row $net]
+            }
+        }
     }
 
     # gates up to their bars, dummies onto their outer strips
     set pad [expr {$w/2.0 + 0.22}]
     for {set i 0} {$i < $nf} {incr i} {
-        set x [expr {$cx + ($i + 0.5 - $nf/2.0)*$p}]
+        set x $gateX($name,$i)
         set top [expr {$cy + $pad}]
         set bottom [expr {$cy - $pad}]
         rect metal1 [expr {$x-0.3}] [expr {$bottom-0.08}] [expr {$x+0.3}] [expr {$bottom+0.08}]
@@ -127,26 +198,67 @@ proc mos {name type w l nf x0 row strips gates {short {}}} {
             rect metal1 $strip [expr {$bottom-0.08}] $x [expr {$bottom+0.08}]
             continue
         }
-        set y [highY $row [lindex $gates $i]]
-        rect metal1 [expr {$x-0.215}] [expr {$top-0.105}] [expr {$x+0.215}] [expr {$top+0.105}]
-        rect via1 [expr {$x-0.115}] [expr {$top-0.105}] [expr {$x+0.115}] [expr {$top+0.105}]
-        rect metal2 [expr {$x-0.115}] [expr {$top-0.145}] [expr {$x+0.115}] $y
+        set net [lindex $gates $i]
+        if {$net in $down} {
+            set y [lowY $row $net]
+            set contact $bottom
+            set end [expr {$bottom+0.145}]
+        } else {
+            set y [highY $row $net]
+            set contact $top
+            set end [expr {$top-0.145}]
+        }
+        rect metal1 [expr {$x-0.215}] [expr {$contact-0.105}] [expr {$x+0.215}] [expr {$contact+0.105}]
+        rect via1 [expr {$x-0.115}] [expr {$contact-0.105}] [expr {$x+0.115}] [expr {$contact+0.105}]
+        rect metal2 [expr {$x-0.115}] $end [expr {$x+0.115}] $y
         via via2 $x $y
     }
 
     # body from the guard ring corner
     set bx [expr {$cx - $smax - 0.51}]
-    set by [expr {$cy - $w/2.0 - 0.59}]
+    if {$body in $up} {
+        set by [expr {$cy + $w/2.0 + 0.59}]
+        set y [highY $row $body]
+    } else {
+        set by [expr {$cy - $w/2.0 - 0.59}]
+        set y [lowY $row $body]
+    }
     via via1 $bx $by
-    rect metal2 [expr {$bx-0.15}] $by [expr {$bx+0.15}] [lowY $row $body]
-    via via2 $bx [lowY $row $body]
+    rect metal2 [expr {$bx-0.15}] $by [expr {$bx+0.15}] $y
+    via via2 $bx $y
     return $right($name)
 }
 
 # plain device: drain, gate, source as in the netlist; w is per finger
-proc fet {name type size x0 row d g s {short {}}} {
+proc fet {name type size x0 row d g s {options {}}} {
     lassign $size w l nf
-    return [mos $name $type $w $l $nf $x0 $row [list $d $s] $g $short]
+    return [mos $name $type $w $l $nf $x0 $row [list $d $s] $g $options]
+}
+
+# drain, source as above, with the drain strip on the right
+proc tef {name type size x0 row d g s {options {}}} {
+    lassign $size w l nf
+    return [mos $name $type $w $l $nf $x0 $row [list $s $d] $g $options]
+}
+
+# strip straight up in Metal4 from its middle, through a via stack
+proc stripRiser {net name i y2} {
+    global stripX deviceY
+    set x $stripX($name,$i)
+    set y $deviceY($name)
+    rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    via via2 $x $y
+    riser $net $x $y $y2 3 3
+}
+
+# via stack from a strip's middle onto a riser that passes over it
+proc stripTap {name i} {
+    global stripX deviceY
+    set x $stripX($name,$i)
+    set y $deviceY($name)
+    rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    via via2 $x $y
+    via via3 $x $y
 }
 
 set gap 2.5
@@ -246,7 +358,7 @@ proc holdArray {} {
 # the two pair drains, and another parts DIN from TAIL.
 
 makeRow N 157.5 6 8 \
-    {VSS 0 TAIL 1 GATE 2 HOLDC 2 DIN 3 MIRROR 3 VREF 3 ARMSW 3 DFB 5} \
+    {VSS 0 TAIL 1 HOLDC 2 DIN 3 VREF 3 ARMSW 3 DFB 5} \
     {IN 0 VBN 0 HOLD_HB 0 PD_HB 0 HRESET_H 0 ARM_H 0 HOLDC 2}
 
 set x 0.0
@@ -264,8 +376,9 @@ lappend strips TAIL
 lappend gates TAIL
 set x [next [mos XMPAIR n 8 2 18 $x N $strips $gates]]
 
-set x [next [fet XMCIN n {4 0.45 1} $x N GATE HOLD_HB DIN]]
-set x [next [fet XMCFB n {4 0.45 1} $x N MIRROR PD_HB DFB]]
+# cascode drains on the right, to go straight up to the mirror
+set x [next [tef XMCIN n {4 0.45 1} $x N GATE HOLD_HB DIN {open GATE}]]
+set x [next [tef XMCFB n {4 0.45 1} $x N MIRROR PD_HB DFB {open MIRROR}]]
 set x [next [fet XMRESET n {2 0.45 1} $x N HOLDC HRESET_H VREF]]
 set holdX [expr {$x - $gap/2.0}]
 set x [next [fet XMARM n {0.5 4 1} $x N HOLDC VBN ARMSW]]
@@ -282,48 +395,64 @@ bridge N low HOLDC XMRESET XMARM
 bridge N low ARMSW XMARM XMARMSW
 highBar N HOLDC $right(XMPAIR) [expr {$holdX+0.15}]
 
-# ROW P: PMOS
-# Mirror over the cascodes, then the charging device over the HOLDC column and the rest of
-# the GATE devices, with the long clamp last so that GATE stops at its drain. GATE runs on one
-# bar under the row and one over the charging devices, with empty levels either side.
+# ROW G: GATE DEVICES
+# The charging, sense, diode, hold and clamp devices hang from the GATE bar, which runs right
+# under the mirror's GATE strips. The charging device has its drain on the HOLDC column, and the
+# GATE cascode comes up through the clamp drain, so the bar spans little more than the mirror's
+# middle. The hold and clamp gates are taken from below, the hold sources onto their ring.
 
 set nBandTop [expr {[highY N HOLDC] + 0.15}]
-makeRow P [expr {$nBandTop + 2.85}] 5 5 \
-    {VDDA 0 GATE 2 MIRROR 4 HOLDC 4 SENSE 4} \
-    {MIRROR 0 GATE 0 HOLD_HB 0 PD_HB 1 SENSE 0}
+makeRow G [expr {$nBandTop + 2.85}] 4 3.2 \
+    {VDDA 0 HOLD_HB 1 SENSE 2 HOLDC 2 PD_HB 3} \
+    {GATE 0}
+set rowHang(G) GATE
+
+# right to left, each well 0.1 um into the next
+set x [expr {$holdX - 1.3}]
+fet XMCHARGE p {3.2 0.45 1} $x G HOLDC GATE VDDA {tight {HOLDC GATE}}
+set x [expr {$x + 0.1 - 3.43}]
+fet XMSENSE p {2 0.45 1} $x G SENSE GATE VDDA {tight {SENSE GATE}}
+set x [expr {$x + 0.1 - 3.43}]
+fet XMDIODE p {1 0.45 1} $x G GATE GATE VDDA {tight GATE up GATE}
+
+# XMHOLD and XMPD on one shared GATE strip
+set x [expr {$x + 0.1 - 4.26}]
+mos XMHOLDPD p 0.5 0.45 2 $x G {VDDA GATE VDDA} {HOLD_HB PD_HB} \
+    {tight {GATE HOLD_HB PD_HB} up GATE down {HOLD_HB PD_HB} tie VDDA}
+
+# clamp drain on the GATE cascode's riser; its well stays clear of the hold device
+set x [expr {$stripX(XMCIN,1) + 1.3 - 12.98}]
+tef XMCLAMP p {0.5 10 1} $x G GATE SENSE VDDA {open GATE tight SENSE down SENSE}
+
+# ROW P: MIRROR
+# The mirror stands on the GATE bar. Its GATE strips are the middle four (M M G G G G M M) and
+# are the only ones taken down; the MIRROR and VDDA strips go up to bars over the gates. The
+# MIRROR cascode comes up over the second MIRROR strip.
+
+set gateY [highY G GATE]
+makeRow P $gateY 1 5 {GATE 0} {MIRROR 0 VDDA 2}
 
 set strips {VDDA VDDA}
 set gates {VDDA}
-foreach drain {MIRROR GATE GATE MIRROR MIRROR GATE GATE MIRROR} {
+foreach drain {MIRROR MIRROR GATE GATE GATE GATE MIRROR MIRROR} {
     lappend strips $drain VDDA
     lappend gates MIRROR MIRROR
 }
 lappend strips VDDA
 lappend gates VDDA
-set x [next [mos XMMIRROR p 5 0.7 18 [expr {$holdX - 26.0}] P $strips $gates]]
+set x [expr {$stripX(XMCFB,1) - 1.3 - 4*1.08}]
+mos XMMIRROR p 5 0.7 18 $x P $strips $gates {tight GATE up {MIRROR VDDA}}
 
-set x [next [fet XMCHARGE p {3.2 0.45 1} $x P HOLDC GATE VDDA]]
-set x [next [fet XMSENSE p {2 0.45 1} $x P SENSE GATE VDDA]]
-set x [next [fet XMDIODE p {1 0.45 1} $x P GATE GATE VDDA]]
-
-# XMHOLD and XMPD on one shared GATE strip
-set x [next [mos XMHOLDPD p 0.5 0.45 2 $x P {VDDA GATE VDDA} {HOLD_HB PD_HB}]]
-set x [next [fet XMCLAMP p {0.5 10 1} $x P GATE SENSE VDDA GATE]]
-
-# row P joins
-foreach {from to} {XMMIRROR XMCHARGE XMCHARGE XMSENSE XMSENSE XMDIODE XMDIODE XMHOLDPD XMHOLDPD XMCLAMP} {
-    bridge P low VDDA $from $to
-}
-lowBar P GATE $right(XMMIRROR) $left(XMDIODE)
-foreach {from to} {XMDIODE XMHOLDPD XMHOLDPD XMCLAMP} { bridge P low GATE $from $to }
-bridge P high GATE XMCHARGE XMSENSE
-bridge P high GATE XMSENSE XMDIODE
+# GATE bar: clamp drain, mirror strips and the charging gate
+set from [expr {min($stripX(XMCLAMP,1), $stripX(XMMIRROR,6)) - 0.3}]
+set to [expr {max($gateX(XMCHARGE,0), $stripX(XMMIRROR,12)) + 0.3}]
+highBar G GATE $from $to
 
 # ROW S: SENSE SINK
-# The 80 um sink spans the clamp devices below it.
+# The 80 um sink stands over the mirror, its drain over the clamp gate.
 
-makeRow S [expr {[highY P GATE] + 1.15}] 2 0.5 {VSS 0 SENSE 1} {VBN 0}
-fet XMSENSEN n {0.5 80 1} [expr {$left(XMCLAMP) - 70.0}] S SENSE VBN VSS
+makeRow S [expr {[highY P VDDA] + 1.15}] 2 0.5 {VSS 0 SENSE 1} {VBN 0}
+fet XMSENSEN n {0.5 80 1} [expr {$gateX(XMCLAMP,0) - 3.5}] S SENSE VBN VSS
 
 # HOLD ARRAY UNDER ROW N
 # HOLDC leaves between the two upper core units, straight under the HOLDC column.
@@ -343,7 +472,7 @@ via via4 $tapX $exitY
 riser VSS $tapX $exitY [lowY N VSS] 0 3
 
 # RISERS AND JOGS
-# Jogs between row N and row P carry VBN, HOLD_HB and PD_HB.
+# Jogs between row N and row G carry VBN, HOLD_HB and PD_HB.
 
 set jogVBN [expr {$nBandTop + 0.75}]
 set jogHold [expr {$nBandTop + 1.35}]
@@ -352,46 +481,46 @@ set jogPD [expr {$nBandTop + 1.95}]
 # HOLDC column: array, reset and arm drains, pair gates, charging device
 riser HOLDC $exitX $exitY [lowY N HOLDC] 0 3
 riser HOLDC $exitX [lowY N HOLDC] [highY N HOLDC]
-riser HOLDC $exitX [highY N HOLDC] [lowY P HOLDC]
+riser HOLDC $exitX [highY N HOLDC] [lowY G HOLDC]
 
-# GATE and MIRROR up from the cascodes, and the two diode connections
-set x [expr {$left(XMCIN) + 0.3}]
-riser GATE $x [lowY N GATE] [lowY P GATE]
-set x [expr {$left(XMCFB) + 0.3}]
-riser MIRROR $x [lowY N MIRROR] [lowY P MIRROR]
-set x [expr {$left(XMMIRROR) + 0.3}]
-riser MIRROR $x [lowY P MIRROR] [highY P MIRROR]
-set x [expr {$left(XMDIODE) + 0.3}]
-riser GATE $x [lowY P GATE] [highY P GATE]
+# GATE and MIRROR straight up from the cascode drains
+stripRiser GATE XMCIN 1 $gateY
+stripTap XMCLAMP 1
+stripRiser MIRROR XMCFB 1 [highY P MIRROR]
+
+# mirror VDDA down to the row G bar, over the charging device's ring
+set x [expr {$right(XMCHARGE) - 0.35}]
+riser VDDA $x [lowY G VDDA] [highY P VDDA]
 
 # control lines
 set holdFrom [expr {$left(XMCIN) + 0.9}]
-set holdTo [expr {$left(XMHOLDPD) + 0.3}]
+set holdTo $gateX(XMHOLDPD,0)
 riser HOLD_HB $holdFrom [highY N HOLD_HB] $jogHold 3 4
 jog HOLD_HB $jogHold $holdFrom $holdTo
-riser HOLD_HB $holdTo $jogHold [highY P HOLD_HB] 4 3
+riser HOLD_HB $holdTo $jogHold [lowY G HOLD_HB] 4 3
 
 set pdFrom [expr {$left(XMCFB) + 0.9}]
-set pdTo [expr {$left(XMHOLDPD) + 0.9}]
+set pdTo $gateX(XMHOLDPD,1)
 riser PD_HB $pdFrom [highY N PD_HB] $jogPD 3 4
 jog PD_HB $jogPD $pdFrom $pdTo
-riser PD_HB $pdTo $jogPD [highY P PD_HB] 4 3
+riser PD_HB $pdTo $jogPD [lowY G PD_HB] 4 3
 
 # VBN: tail, arm sink and the SENSE sink
 set vbnFrom [expr {$left(XMTAIL) + 0.3}]
 set vbnTo [expr {$left(XMARM) + 0.3}]
-set vbnUp [expr {$left(XMSENSEN) + 2.0}]
+set vbnUp [expr {$stripX(XMSENSEN,0) + 0.7}]
 riser VBN $vbnFrom [highY N VBN] $jogVBN 3 4
 jog VBN $jogVBN $vbnFrom $vbnTo
 riser VBN $vbnTo $jogVBN [highY N VBN] 4 3
 riser VBN $vbnUp $jogVBN [highY S VBN] 4 3
 
-# SENSE: sink drain down to the clamp gate and the sense drain
-riser SENSE [expr {$left(XMCLAMP) + 0.9}] [lowY S SENSE] [highY P SENSE]
-riser SENSE [expr {$left(XMSENSE) + 0.3}] [lowY S SENSE] [lowY P SENSE]
+# SENSE: sink drain down to the clamp gate and the sense drain, left of the mirror
+set x $stripX(XMSENSEN,0)
+riser SENSE $x [lowY S SENSE] [lowY G SENSE]
+lowBar G SENSE [expr {$x-0.15}] [expr {$stripX(XMSENSE,0)+0.3}]
 
-# VSS of the sink down to row N, left of the mirror
-riser VSS [expr {$left(XMSENSEN) + 1.0}] [lowY S VSS] [lowY N VSS]
+# VSS of the sink down to row N
+riser VSS [expr {$x - 0.7}] [lowY S VSS] [lowY N VSS]
 
 
 # PORTS
@@ -403,7 +532,7 @@ proc barLabel {net y x1 x2 {layer metal3}} {
 }
 
 barLabel VSS [lowY N VSS] $left(XMTAIL) [expr {$left(XMTAIL)+1.0}]
-barLabel VDDA [lowY P VDDA] $left(XMMIRROR) [expr {$left(XMMIRROR)+1.0}]
+barLabel VDDA [lowY G VDDA] $left(XMCLAMP) [expr {$left(XMCLAMP)+1.0}]
 barLabel VREF [lowY N VREF] $left(XMRESET) [expr {$left(XMRESET)+1.0}]
 barLabel IN [highY N IN] $left(XMPAIR) [expr {$left(XMPAIR)+1.0}]
 barLabel HOLDC [highY N HOLDC] $left(XMPAIR) [expr {$left(XMPAIR)+1.0}]
@@ -411,7 +540,7 @@ barLabel HRESET_H [highY N HRESET_H] $left(XMRESET) [expr {$left(XMRESET)+1.0}]
 barLabel ARM_H [highY N ARM_H] $left(XMARMSW) [expr {$left(XMARMSW)+1.0}]
 barLabel VBN $jogVBN [expr {$vbnFrom+1.0}] [expr {$vbnFrom+2.0}] metal5
 barLabel HOLD_HB $jogHold [expr {$holdFrom+1.0}] [expr {$holdFrom+2.0}] metal5
-barLabel PD_HB $jogPD [expr {$pdFrom+1.0}] [expr {$pdFrom+2.0}] metal5
+barLabel PD_HB [highY N PD_HB] $left(XMCFB) [expr {$left(XMCFB)+1.0}]
 
 set padY [expr {[highY S VBN] + 1.5}]
 set padX [expr {$left(XMSENSEN) + 10.0}]
