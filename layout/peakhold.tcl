@@ -64,9 +64,10 @@ proc jog {net y x1 x2} {
 # strips: the nets of the nf+1 source/drain strips left to right ({D S} alternates them),
 # gates: one net or one per finger. An end finger whose gate is on its outer strip is a dummy,
 # tied to that strip in Metal1 at its lower gate contact. Options, each a list of nets: short
-# (bars end just past their last strip), tight (bars span their own strips only), up (strips
-# go up to a bar over the device), both (strips go down and up) and open (strips left to the
-# caller). Returns the right edge.
+# (bars end just past their last strip), tight (bars span their own strips and gates only), up
+# (strips, or the body, go up to a bar over the device), both (strips go down and up), open
+# (strips left to the caller) and down (gates taken down from their lower contacts). Returns
+# the right edge.
 
 proc mos {name type w l nf x0 row strips gates {options {}}} {
     global left right stripX gateX deviceY
@@ -76,7 +77,7 @@ proc mos {name type w l nf x0 row strips gates {options {}}} {
         for {set i 0} {$i <= $nf} {incr i} { lappend strips [lindex $pair [expr {$i % 2}]] }
     }
     if {[llength $gates] == 1} { set gates [lrepeat $nf $gates] }
-    foreach key {short tight up both open down tie} { set $key {} }
+    foreach key {short tight up both open down} { set $key {} }
     dict for {key value} $options { set $key $value }
     set body [expr {$type eq "n" ? "VSS" : "VDDA"}]
     set p [expr {$l + 0.38}]
@@ -89,7 +90,7 @@ proc mos {name type w l nf x0 row strips gates {options {}}} {
     set high {}
     if {$body in $up} { lappend high $body } else { lappend low $body }
     foreach net $strips {
-        if {$net ni $up && $net ni $open && $net ni $tie && $net ni $low} { lappend low $net }
+        if {$net ni $up && $net ni $open && $net ni $low} { lappend low $net }
     }
     for {set i 0} {$i < $nf} {incr i} {
         set net [lindex $gates $i]
@@ -152,14 +153,6 @@ proc mos {name type w l nf x0 row strips gates {options {}}} {
         set net [lindex $strips $i]
         set x $stripX($name,$i)
         if {$net in $open} continue
-        if {$net in $tie} {
-            # source onto the guard ring in Metal1, clear of the gate contacts
-            set side [expr {$i == 0 ? -1 : 1}]
-            set edge [expr {$cx + $side*($smax + 0.48)}]
-            set reachY [expr {max($w/2.0 - 0.35, 0.15)}]
-            rect metal1 $x [expr {$cy-$reachY}] $edge [expr {$cy+$reachY}]
-            continue
-        }
         if {$net ni $up} {
             set y [expr {$cy - $reach}]
             rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
@@ -199,19 +192,24 @@ proc mos {name type w l nf x0 row strips gates {options {}}} {
             continue
         }
         set net [lindex $gates $i]
+        set h 0.115
+        rect metal1 [expr {$x-0.215}] [expr {$top-0.105}] [expr {$x+0.215}] [expr {$top+0.105}]
         if {$net in $down} {
+            # narrow, to clear the source strips that also go down
+            if {$p < 1.0} { set h 0.1 }
             set y [lowY $row $net]
             set contact $bottom
             set end [expr {$bottom+0.145}]
+            rect metal1 [expr {$x-0.215}] [expr {$bottom-0.105}] [expr {$x+0.215}] [expr {$bottom+0.105}]
         } else {
             set y [highY $row $net]
             set contact $top
             set end [expr {$top-0.145}]
         }
-        rect metal1 [expr {$x-0.215}] [expr {$contact-0.105}] [expr {$x+0.215}] [expr {$contact+0.105}]
-        rect via1 [expr {$x-0.115}] [expr {$contact-0.105}] [expr {$x+0.115}] [expr {$contact+0.105}]
-        rect metal2 [expr {$x-0.115}] $end [expr {$x+0.115}] $y
-        via via2 $x $y
+        rect via1 [expr {$x-$h}] [expr {$contact-0.105}] [expr {$x+$h}] [expr {$contact+0.105}]
+        rect metal2 [expr {$x-$h}] $end [expr {$x+$h}] $y
+        set v [expr {$h < 0.115 ? 0.1 : 0.15}]
+        rect via2 [expr {$x-$v}] [expr {$y-0.15}] [expr {$x+$v}] [expr {$y+0.15}]
     }
 
     # body from the guard ring corner
@@ -244,19 +242,18 @@ proc tef {name type size x0 row d g s {options {}}} {
 # strip straight up in Metal4 from its middle, through a via stack
 proc stripRiser {net name i y2} {
     global stripX deviceY
-    set x $stripX($name,$i)
-    set y $deviceY($name)
-    rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
-    via via2 $x $y
-    riser $net $x $y $y2 3 3
+    stripTap $name $i
+    riser $net $stripX($name,$i) $deviceY($name) $y2 0 3
 }
 
-# via stack from a strip's middle onto a riser that passes over it
+# via stack from a strip's middle onto a riser that passes over it, with pads for M2.d and M3.d
 proc stripTap {name i} {
     global stripX deviceY
     set x $stripX($name,$i)
     set y $deviceY($name)
     rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    via metal2 $x $y 0.4
+    via metal3 $x $y 0.4
     via via2 $x $y
     via via3 $x $y
 }
@@ -399,11 +396,11 @@ highBar N HOLDC $right(XMPAIR) [expr {$holdX+0.15}]
 # The charging, sense, diode, hold and clamp devices hang from the GATE bar, which runs right
 # under the mirror's GATE strips. The charging device has its drain on the HOLDC column, and the
 # GATE cascode comes up through the clamp drain, so the bar spans little more than the mirror's
-# middle. The hold and clamp gates are taken from below, the hold sources onto their ring.
+# middle. The hold and clamp gates are taken from below.
 
 set nBandTop [expr {[highY N HOLDC] + 0.15}]
-makeRow G [expr {$nBandTop + 2.85}] 4 3.2 \
-    {VDDA 0 HOLD_HB 1 SENSE 2 HOLDC 2 PD_HB 3} \
+makeRow G [expr {$nBandTop + 2.85}] 3 3.2 \
+    {HOLD_HB 0 PD_HB 0 VDDA 1 SENSE 2 HOLDC 2} \
     {GATE 0}
 set rowHang(G) GATE
 
@@ -418,11 +415,12 @@ fet XMDIODE p {1 0.45 1} $x G GATE GATE VDDA {tight GATE up GATE}
 # XMHOLD and XMPD on one shared GATE strip
 set x [expr {$x + 0.1 - 4.26}]
 mos XMHOLDPD p 0.5 0.45 2 $x G {VDDA GATE VDDA} {HOLD_HB PD_HB} \
-    {tight {GATE HOLD_HB PD_HB} up GATE down {HOLD_HB PD_HB} tie VDDA}
+    {tight {GATE HOLD_HB PD_HB} up GATE down {HOLD_HB PD_HB}}
 
 # clamp drain on the GATE cascode's riser; its well stays clear of the hold device
 set x [expr {$stripX(XMCIN,1) + 1.3 - 12.98}]
 tef XMCLAMP p {0.5 10 1} $x G GATE SENSE VDDA {open GATE tight SENSE down SENSE}
+lowBar G VDDA $right(XMCLAMP) $left(XMHOLDPD)
 
 # ROW P: MIRROR
 # The mirror stands on the GATE bar. Its GATE strips are the middle four (M M G G G G M M) and
@@ -502,7 +500,7 @@ riser HOLD_HB $holdTo $jogHold [lowY G HOLD_HB] 4 3
 set pdFrom [expr {$left(XMCFB) + 0.9}]
 set pdTo $gateX(XMHOLDPD,1)
 riser PD_HB $pdFrom [highY N PD_HB] $jogPD 3 4
-jog PD_HB $jogPD $pdFrom $pdTo
+jog PD_HB $jogPD [expr {min($pdFrom, $pdTo) - 0.3}] [expr {max($pdFrom, $pdTo)}]
 riser PD_HB $pdTo $jogPD [lowY G PD_HB] 4 3
 
 # VBN: tail, arm sink and the SENSE sink
