@@ -239,18 +239,19 @@ proc tef {name type size x0 row d g s {options {}}} {
     return [mos $name $type $w $l $nf $x0 $row [list $s $d] $g $options]
 }
 
-# strip straight up in Metal4 from its middle, through a via stack
-proc stripRiser {net name i y2} {
+# strip straight up in Metal4, through a via stack
+proc stripRiser {net name i y2 {shift 0}} {
     global stripX deviceY
-    stripTap $name $i
-    riser $net $stripX($name,$i) $deviceY($name) $y2 0 3
+    stripTap $name $i $shift
+    riser $net $stripX($name,$i) [expr {$deviceY($name) + $shift}] $y2 0 3
 }
 
-# via stack from a strip's middle onto a riser that passes over it, with pads for M2.d and M3.d
-proc stripTap {name i} {
+# via stack from a strip, shift um above its middle, onto a riser that passes over it, with
+# pads for M2.d and M3.d
+proc stripTap {name i {shift 0}} {
     global stripX deviceY
     set x $stripX($name,$i)
-    set y $deviceY($name)
+    set y [expr {$deviceY($name) + $shift}]
     rect via1 [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
     via metal2 $x $y 0.4
     via metal3 $x $y 0.4
@@ -482,16 +483,17 @@ riser HOLDC $exitX [lowY N HOLDC] [highY N HOLDC]
 riser HOLDC $exitX [highY N HOLDC] [lowY G HOLDC]
 
 # GATE and MIRROR straight up from the cascode drains
-stripRiser GATE XMCIN 1 $gateY
+# The stacks sit 1.2 um up the 4 um strips, as high as the gate contact's Metal2 allows.
+stripRiser GATE XMCIN 1 $gateY 1.2
 stripTap XMCLAMP 1
-stripRiser MIRROR XMCFB 1 [highY P MIRROR]
+stripRiser MIRROR XMCFB 1 [highY P MIRROR] 1.2
 
 # mirror VDDA down to the row G bar, over the charging device's ring
 set x [expr {$right(XMCHARGE) - 0.35}]
 riser VDDA $x [lowY G VDDA] [highY P VDDA]
 
 # control lines
-set holdFrom [expr {$left(XMCIN) + 0.9}]
+set holdFrom [expr {$left(XMCIN) + 0.3}]
 set holdTo $gateX(XMHOLDPD,0)
 riser HOLD_HB $holdFrom [highY N HOLD_HB] $jogHold 3 4
 jog HOLD_HB $jogHold $holdFrom $holdTo
