@@ -397,11 +397,12 @@ highBar N HOLDC $right(XMPAIR) [expr {$holdX+0.15}]
 # The charging, sense, diode, hold and clamp devices hang from the GATE bar, which runs right
 # under the mirror's GATE strips. The charging device has its drain on the HOLDC column, and the
 # GATE cascode comes up through the clamp drain, so the bar spans little more than the mirror's
-# middle. The hold and clamp gates are taken from below.
+# middle. The hold and clamp gates are taken from below. The VDDA bar runs under the SENSE bar,
+# because SENSE falls through the hold and would pull HOLDC's bar in row N down with it.
 
 set nBandTop [expr {[highY N HOLDC] + 0.15}]
-makeRow G [expr {$nBandTop + 2.85}] 3 3.2 \
-    {HOLD_HB 0 PD_HB 0 VDDA 1 SENSE 2 HOLDC 2} \
+makeRow G [expr {$nBandTop + 2.85}] 4 3.2 \
+    {HOLD_HB 0 PD_HB 0 SENSE 1 VDDA 2 HOLDC 3} \
     {GATE 0}
 set rowHang(G) GATE
 
