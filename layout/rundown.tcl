@@ -12,23 +12,25 @@ set stackX 14.5
 set rowY 3.5
 set pairX 31.5
 
+set units 10
+set fingers [expr {$units + 1}]
 set unitW 2
 set unitL 2
 set unitPitch [expr {$unitL + 0.38}]
 set pairPitch 0.83
 
-place sg13_hv_nmos XSTACK $stackX $rowY w $unitW l $unitL nf 11 guard 1 \
+place sg13_hv_nmos XSTACK $stackX $rowY w $unitW l $unitL nf $fingers guard 1 \
     viasrc 0 viadrn 0 viagate 0
 place sg13_hv_pmos XSTEER $pairX $rowY w 1 l 0.45 nf 2 guard 1 \
     viasrc 0 viadrn 0 viagate 0
 
 proc stackStrip {i} {
-    global stackX unitPitch
-    return [expr {$stackX + ($i - 5.5)*$unitPitch}]
+    global stackX unitPitch fingers
+    return [expr {$stackX + ($i - $fingers/2.0)*$unitPitch}]
 }
 proc stackGate {i} {
-    global stackX unitPitch
-    return [expr {$stackX + ($i - 5)*$unitPitch}]
+    global stackX unitPitch fingers
+    return [expr {$stackX + ($i + 0.5 - $fingers/2.0)*$unitPitch}]
 }
 proc pairStrip {i} {
     global pairX pairPitch
@@ -58,7 +60,7 @@ portLabel VSS metal1 [expr {$stackX-14.3}] [expr {$rowY-1}] [expr {$ringLeft+0.1
 
 # VBN
 set y [expr {$rowY + $stackGateRow}]
-rect metal1 [expr {[stackGate 0]-0.98}] [expr {$y-0.08}] [expr {[stackGate 9]+0.98}] [expr {$y+0.08}]
+rect metal1 [expr {[stackGate 0]-0.98}] [expr {$y-0.08}] [expr {[stackGate [expr {$units-1}]]+0.98}] [expr {$y+0.08}]
 set x [stackGate 0]
 gateVia $x $y
 rect metal2 [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] $topPort
@@ -66,7 +68,7 @@ portLabel VBN metal2 [expr {$x-0.3}] $topPort [expr {$x+0.3}] [expr {$topPort+0.
 
 # VBNC
 set y [expr {$rowY - $stackGateRow}]
-set x [stackGate 10]
+set x [stackGate $units]
 gateVia $x $y
 rect metal2 [expr {$x-0.115}] [expr {$y+0.145}] [expr {$x+0.115}] $bottomPort
 portLabel VBNC metal2 [expr {$x-0.3}] [expr {$bottomPort-0.5}] [expr {$x+0.3}] $bottomPort
@@ -74,7 +76,7 @@ portLabel VBNC metal2 [expr {$x-0.3}] [expr {$bottomPort-0.5}] [expr {$x+0.3}] $
 # STEER
 # Kept below the middle of the strips, so that VREF can leave its strip above it.
 set y [expr {$rowY - 0.27}]
-set x [stackStrip 11]
+set x [stackStrip $fingers]
 via via1 $x $y 0.2
 via via1 [pairStrip 1] $y 0.2
 rect metal2 [expr {$x-0.15}] [expr {$y-0.1}] [expr {[pairStrip 1]+0.15}] [expr {$y+0.1}]
