@@ -308,7 +308,7 @@ Once the specification was met with the front end drawn (d2049ad), one reviewer 
 netlists, the extracted front end's capacitances, the layout picture, the benches, the pending
 list and a clean-clone CI run, and ran the ac bench on the schematic and the extracted netlist,
 the inject deck with other solver settings and a set of other channel windows at tt. V1 to V7
-are its cases; V4 and V5 belong to the drawing of the converter, which comes after this step.
+are its cases; V4 and V5 were answered when the converter was drawn.
 
 .. list-table::
    :header-rows: 1
@@ -366,13 +366,26 @@ are its cases; V4 and V5 belong to the drawing of the converter, which comes aft
        pending as well.
    * - V4
      - Chold is four 33.45 um cmim units, above the 30 um that Magic's generator draws.
-     - Open: 1 pF units with dummies, when the converter is drawn (the next step).
-     - not run in this step
+     - Chold is six 1 pF units (25.77 um) and a centring unit XCHC in a 5 x 5 array with
+       shorted dummies all round (layout/peakhold.tcl, one side variable beside the cell's).
+       With the drawn converter in the channel, XCHC of 24.8 um read 77.93 fC at tt (the
+       comparator still a schematic), so it is 24.5 um. The model's Chold is 7.27 pF at tt.
+     - LVS of the drawn peak detector (signoff/peakhold.toml, SIGNOFF PASS at 4778236);
+       channel at tt with the three blocks extracted (`signoff sim`, c0df07b): 77.98 fC at
+       Cd 2 and 40 pF, 0.15 % under 78.1; channel_range over 8 samples at tt, 18 pC with
+       no OVERFLOW; CI run below.
    * - V5
      - The front end's routing puts 190 to 450 fF on its high-impedance nodes.
-     - Open: the converter blocks are drawn with local routing in the next step, and the
-       front end is redrawn that way later.
-     - not run in this step
+     - The converter blocks are drawn with local routing: multi-finger generator devices with
+       shared strips and short straps, no tracks (doc/blocks.md, Drawn blocks). The first
+       peak detector still put 20.2 fF on GATE, whose pole sets the loop at a small charging
+       current: loop_peak fell to 47.9 degrees at tt and 45.1 at the crossing ss_hot_low. With
+       the mirror's GATE drains together in the middle and the GATE devices right under them,
+       GATE carries 9.0 fF. The front end is redrawn that way later.
+     - `make node-caps` at 4778236: HOLDC 89.3, GATE 9.0, DIN 11.4, DFB 11.5, STEER 1.0, comparator
+       IN 18.6, LOAD 13.8, STAGE1 5.2 fF; loop_peak (`signoff sim`) 54.2, 54.4 and 55.8 degrees at
+       tt, ss_cold and ff_hot, 51.4 at ss_hot_low and 52.6 at sf_cold_high; areas 29,984,
+       198 and 1,226 um2.
    * - V6
      - loop_peak's operating point fell back to a transient one at tt and ss_cold, from a loop
        biased 0.4 to 0.55 V low.

@@ -75,3 +75,51 @@ Cycles of the 50 MHz clock from the synchronised START. A TEST window differs on
 | lvlup | VDDA VDDD VSS IN OUT OUTB |
 | lvldn | VDDA VDDD VSS IN OUT |
 | iceslope_afe | VDDA VDDD VSS XIN VREF IBIAS INJ PD TEST XCLAMP_N ZRESET_N HRESET_N RFOPEN ARM HOLD RUNDOWN CMP |
+
+## Drawn blocks
+
+The front end, the peak detector, the rundown source and the comparator are drawn in Magic Tcl,
+one script a block in `layout/`, from the kit's device generators. Each block has its own
+configuration in `signoff/` (DRC, LVS, the rule script and one row on the block alone), and the
+channel's benches simulate their extracted netlists with wiring capacitance. Bias, the level
+shifters and ctrlpower are still schematics, and the routes between blocks keep the wire loads
+of `spice/iceslope_afe.spice` until the channel is drawn as one macro.
+
+The converter blocks are routed locally: devices that share a net stand side by side on one
+multi-finger generator device or join by short straps, with no channel of tracks. The front end
+still has its spine and channel tracks, which is why its nodes carry ten to fifty times more.
+
+| Block | Size (um) | Area (um2) | Wiring capacitance of the sensitive nodes (fF) |
+|---|---|---|---|
+| frontend | 816 x 516 | 420,840 | GAIN 196.2, GATE 191.3, MIRROR 237.4, TAIL 351.0, ZOUT 268.7, Z 447.8, X 334.3 |
+| peakhold | 151.0 x 198.6 | 29,984 | HOLDC 89.3, GATE 9.0, DIN 11.4, DFB 11.5, MIRROR 25.3 |
+| rundown | 34.2 x 5.8 | 198 | STEER 1.0, OUT 0.5, S10 0.2 |
+| comparator | 48.2 x 25.4 | 1,226 | IN 18.6, THRESH 18.1, LOAD 13.8, STAGE1 5.2, STAGE2 4.3 |
+
+The capacitances are printed by `make node-caps` (tools/node_caps.py), which sums every wiring
+capacitor of the extraction on each net, to VSS, the supplies and other nets alike. The areas are
+the block's area_um2 from its sign-off run. Both come from the build of commit 4778236.
+
+Some notes on these figures:
+
+- 76 fF of HOLDC's 89 fF lies to VSS over the hold array and adds to Chold, which the centring
+  unit XCHC takes into account.
+- The kit's Magic extraction rules give every poly shape, transistor gates included, an area
+  capacitance to the substrate (87 aF/um2), so the large gates of the pairs add about 11 fF each
+  to IN and THRESH that the transistor model carries as well.
+- The pedestal resistor's body and the front end's four rppd bodies are extracted as nets of their
+  own that only capacitance joins to the others.
+
+### Matching
+
+| Block | Devices | Arrangement |
+|---|---|---|
+| peakhold | input pair XMIN, XMFB | one 18-finger device, drains DIN DFB DFB DIN DIN DFB DFB DIN on a common TAIL, a dummy finger at each end |
+| peakhold | mirror XMMD, XMMO | one 18-finger device, drains MIRROR MIRROR GATE GATE GATE GATE MIRROR MIRROR, dummies on VDDA |
+| peakhold | hold capacitor | six 1 pF units (25.77 um) and the centring unit XCHC (24.5 um) in a 5 x 5 array with shorted dummies all round |
+| rundown | ten series units and the cascode | one 11-finger device, every stack node a shared diffusion strip; the steering pair one 2-finger device beside the cascode drain |
+| comparator | input pair XMIN, XMREF | one 10-finger device, fingers T A A B B B B A A T on a common TAIL |
+| comparator | mirror XMLOAD, XMMIRROR | one 6-finger device, fingers D A A B B D, each side two fingers either side of its drain strip, dummies wholly on VDDA |
+| comparator | pedestal | rppd on its side under a 10-finger series device that ends at THRESH below the pair |
+
+Every MOS device has its own guard ring, so LU.b holds without further ties.

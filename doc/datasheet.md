@@ -15,7 +15,7 @@ capacitor for the production tester. The channel sleeps between windows and draw
 ```
               VREF                    Rf 32.8k (RFOPEN) || Cf 20p, to VREF
 detector --XIN--X[ frontend ]Z----+----[ peakhold ]--HOLDC--+--(+)[ comparator ]--lvldn--CMP--+
-(I, Cd)         | Cx 72p           |      Chold 7p           |   (-) VREF - 9 mV              |
+(I, Cd)         | Cx 72p           |      Chold 7.3p         |   (-) VREF - 9 mV              |
 INJ --Cinj--TEST+                  |                         +--[ rundown ] 1 uA              |
 IBIAS --[ bias ]-- VBN VBNC VBP VBPC to every block                                           |
 PD TEST XCLAMP_N ZRESET_N HRESET_N RFOPEN ARM HOLD RUNDOWN <--lvlup-- [ iceslope_ctrl ] <-----+
@@ -289,7 +289,21 @@ The front end (conveyor, Cx, Rf, Cf, Cinj, the Z null and its hold capacitor) is
 layout/frontend.tcl with the kit's Magic generators. Its area is 0.42 mm2 (frontend.area_um2 of
 signoff/frontend.toml). The input pair and mirror are common-centroid with dummies, the X output
 and its Z copy are interleaved, and Cf and Cinj share one array of equal units with dummies
-around. The other analog cells are schematics.
+around.
+
+![Drawn peak detector](peakhold_layout.png)
+
+The converter is drawn as well, with local routing: the peak detector (0.030 mm2, most of it the
+hold array), the rundown source (198 um2) and the comparator (1,226 um2). The peak detector's
+pair and mirror and the comparator's pair and mirror are interdigitated with dummies, the ten
+rundown units and their cascode are one row of shared diffusion, and Chold is six 1 pF units and
+a 0.9 pF centring unit with shorted dummies around them. Every channel figure above comes from
+these extracted layouts. doc/blocks.md gives the node capacitances. Bias, the level shifters and
+ctrlpower are still schematics.
+
+![Drawn comparator](comparator_layout.png)
+
+![Drawn rundown source](rundown_layout.png)
 
 ## Controller
 
