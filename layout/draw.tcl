@@ -25,6 +25,18 @@ proc place {gen name x y args} {
     identify $name
 }
 
+# MIM plates: bottom (Metal5) and top (TopMetal1)
+proc plate {x1 y1 x2 y2} { rect metal5 $x1 $y1 $x2 $y2 }
+proc topPlate {x1 y1 x2 y2} { rect metal6 $x1 $y1 $x2 $y2 }
+
+# TopMetal1 down to Metal4 at (x, y), through a Metal5 island
+proc topDown {x y} {
+    rect metal6 [expr {$x-1.0}] [expr {$y-1.0}] [expr {$x+1.0}] [expr {$y+1.0}]
+    rect metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
+    via via5 $x $y 0.9
+    via via4 $x $y
+}
+
 # port label on a patch of the given metal in the top cell
 proc portLabel {net layer x1 y1 x2 y2} {
     rect $layer $x1 $y1 $x2 $y2

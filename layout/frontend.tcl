@@ -250,17 +250,6 @@ proc res {name w l x0 ybase top bottom body} {
 
 set cellPitch 31.0
 
-proc plate {x1 y1 x2 y2} { rect metal5 $x1 $y1 $x2 $y2 }
-proc topPlate {x1 y1 x2 y2} { rect metal6 $x1 $y1 $x2 $y2 }
-
-# TopMetal1 down to Metal4 at (x, y), through a Metal5 island
-proc topDown {x y} {
-    rect metal6 [expr {$x-1.0}] [expr {$y-1.0}] [expr {$x+1.0}] [expr {$y+1.0}]
-    rect metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
-    via via5 $x $y 0.9
-    via via4 $x $y
-}
-
 # unit centres of an array with its lower left corner at (x0, y0); row 0 at the bottom
 proc unitX {x0 column} { global cellPitch; return [expr {$x0 + ($column + 0.5)*$cellPitch}] }
 proc unitY {y0 row} { global cellPitch; return [expr {$y0 + ($row + 0.5)*$cellPitch}] }

@@ -282,17 +282,6 @@ set arrayRoles {DDDDD DCCCD DDXDD DCCCD DDDDD}
 
 proc unitX {column} { global arrayX pitch; return [expr {$arrayX + ($column + 0.5)*$pitch}] }
 proc unitY {row} { global arrayY pitch; return [expr {$arrayY + ($row + 0.5)*$pitch}] }
-proc plate {x1 y1 x2 y2} { rect metal5 $x1 $y1 $x2 $y2 }
-proc topPlate {x1 y1 x2 y2} { rect metal6 $x1 $y1 $x2 $y2 }
-
-# TopMetal1 down to Metal4 at (x, y), through a Metal5 island
-proc topDown {x y} {
-    rect metal6 [expr {$x-1.0}] [expr {$y-1.0}] [expr {$x+1.0}] [expr {$y+1.0}]
-    rect metal5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
-    via via5 $x $y 0.9
-    via via4 $x $y
-}
-
 proc holdArray {} {
     global arrayRoles centreSide pitch
     set rows [llength $arrayRoles]
