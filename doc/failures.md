@@ -387,6 +387,16 @@ running 67 um beside VDDA. Empty levels now stand either side of GATE and betwee
 drains, the GATE bar stops at the clamp's drain, and XMHOLD and XMPD share one GATE strip. GATE
 fell to 20.3 fF, DIN to 13.2 and DFB to 13.0 fF, and the offset to -0.30 mV at tt.
 
+**Peak detector margin with GATE's wiring.** With the peak detector drawn and 20.2 fF of wiring on
+GATE, loop_peak read 47.9, 48.1 and 49.5 degrees at tt, ss_cold and ff_hot (51.6 to 52.9 on the
+schematic) and 45.1 at the crossing ss_hot_low. GATE's pole sets the loop at a small charging
+current: copies of the ss_hot_low run read 59.2 degrees with GATE's wiring capacitors taken out
+and 47.8 with MIRROR's. The mirror's drains are now MIRROR MIRROR GATE GATE GATE GATE MIRROR
+MIRROR, so GATE's strips stand together in the middle, and the GATE devices hang from one short
+bar right under them. GATE carries 9.0 fF, and the margin is 54.2 to 55.8 degrees at the corners
+and 51.4 at ss_hot_low. A SENSE bar that then ran 16 um beside HOLDC's bar coupled the falling
+SENSE onto the held level, and a VDDA bar now stands between them.
+
 **Comparator delay with the mirror dummies on its drains.** The first drawn comparator read 43.9
 to 44.3 ns of delay against 40, because the mirror's end dummies sat on LOAD and STAGE1. Runs on
 copies of the extracted deck at tt read 31.1 ns without the PMOS dummies and 22.7 ns without
