@@ -13,17 +13,32 @@ END = "<!-- end of electrical table -->"
 COMMAND_SOURCES = {"model": "model", "logic": "RTL", "flow": "flow layout", "rules": "layout", "power": "extracted", "model_parameters": "model"}
 
 
+def includes_of(data):
+    include = data.get("include", [])
+    return [include] if isinstance(include, str) else include
+
+
 def rows_of(config):
     data = tomllib.loads(Path(config).read_text())
-    rows = list(data.get("spec", []))
-    if "include" in data:
-        rows = rows_of(data["include"]) + rows
-    return rows
+    rows = [row for include in includes_of(data) for row in rows_of(include)]
+    return rows + list(data.get("spec", []))
+
+
+def drawn_cells(config):
+    """The cells of a configuration that are simulated from their layout."""
+    data = tomllib.loads(Path(config).read_text())
+    library = data.get("library", {})
+    cells = set(library.get("cells", [])) if library.get("layout") else set()
+    return cells | {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
 
 
 def benches_of(config):
     data = tomllib.loads(Path(config).read_text())
-    return {bench["name"]: bench for bench in data.get("bench", [])}
+    benches = {}
+    for include in includes_of(data):
+        benches.update(benches_of(include))
+    benches.update({bench["name"]: bench for bench in data.get("bench", [])})
+    return benches
 
 
 def deck_text(path, seen=None):
@@ -38,14 +53,24 @@ def deck_text(path, seen=None):
     return text
 
 
+def instanced(text):
+    """Subcircuit names of the X instances of a deck, continuation lines joined."""
+    names = set()
+    for line in re.sub(r"\n\+", " ", text).splitlines():
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) > 1 and words[0][0] in "xX":
+            names.add(words[-1].lower())
+    return names
+
+
 def source(bench, benches, drawn):
     entry = benches.get(bench)
     if entry is None:
         return "?"
     if "command" in entry:
         return COMMAND_SOURCES.get(bench, "schematic")
-    text = deck_text(entry["deck"])
-    if drawn or re.search(r"\bfrontend\b|iceslope_afe", text):
+    used = instanced(deck_text(entry["deck"]))
+    if used & drawn or (drawn and "iceslope_afe" in used):
         return "extracted"
     return "schematic"
 
@@ -78,7 +103,9 @@ def table(run, csv_files):
     for csv_file in csv_files:
         config = Path("signoff") / (Path(csv_file).parent.parent.name + ".toml")
         benches = benches_of(config)
-        drawn = config.stem == "frontend"
+        drawn = drawn_cells(config)
+        # rows of a block's own configuration are named with the block
+        label = "" if config.stem == "iceslope" else f" ({config.stem})"
         specs = {row["name"]: row for row in rows_of(config)}
         with open(csv_file) as handle:
             measured = {record["row"] for record in csv.DictReader(handle)}
@@ -88,7 +115,7 @@ def table(run, csv_files):
                 spec = specs[record["row"]]
                 bench = spec["figure"].split(".")[0]
                 where = record["where"].split()
-                entry = values.setdefault(record["row"], {"spec": spec, "unit": record["unit"],
+                entry = values.setdefault(record["row"] + label, {"spec": spec, "unit": record["unit"],
                                                           "source": source(bench, benches, drawn),
                                                           "corners": {}, "samples": []})
                 if len(where) > 1 and where[1] == "sample":

@@ -276,3 +276,21 @@ end is the extracted layout in every run. The rows they printed:
   (1.74 % at sf_cold_high before)
 - wake: wake_code_error met, 0 LSB at every crossing; wake_ready_time met, 7.77 to 8.31 us
 
+
+## Converter drawn
+
+The peak detector, the rundown source and the comparator were then drawn, and their short
+benches were run again at every crossing with the extracted blocks, with `signoff sim
+build/crossings.toml BENCH --samples 0` after `tools/crossings.py` on 2026-12-25: rundown_current
+and comparator_delay on commit c0df07b (the comparator decks as in 181e022, which adds the node
+shunt), loop_peak and peak_lag on the content of 48e0fed. The rows and figures:
+
+- loop_peak: peakhold_phase_margin met, 51.4 to 60.9 degrees (ss_hot_low 51.4, sf_cold_high
+  52.6). The first drawn peak detector, with 20.2 fF on GATE, read 45.1 to 54.7 degrees, 45.1 at
+  ss_hot_low (Design failures, Converter layout).
+- peak_lag: lag spread 0.06 to 0.55 ns against the 2 ns budget, lag on the 3 mV/ns ramp 7.6 to
+  10.9 ns, offset of the empty window 1.0 to 2.3 mV.
+- rundown_current: rundown_ratio met, 0.21 to 0.81 %; rundown_compliance met, 0.004 to 0.011 %.
+- comparator_delay: 25.4 to 29.6 ns, spread at most 0.01 ns, pedestal 7.9 to 9.8 mV. Without the
+  node shunt the run at ff_cold_high fell back to a transient operating point and measured no
+  delay (Design failures, Converter layout).

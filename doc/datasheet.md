@@ -1,6 +1,6 @@
 # Iceslope charge-to-digital channel
 
-Iceslope converts the charge of one detector pulse, up to about 19 pC, into an 8-bit code. It is
+Iceslope converts the charge of one detector pulse, up to about 18.7 pC, into an 8-bit code. It is
 built on IHP SG13G2 with sg13_hv devices on VDDA (3.0 to 3.6 V, -20 to 85 C) and a controller on
 the kit's 1.2 V cells (VDDD). The detector sits on the X node of a second-generation current
 conveyor, which holds X at VREF, so the conversion gain and the output noise do not depend on the
@@ -56,7 +56,7 @@ All digital pins are at VDDD levels.
 | Detector capacitance Cd | 2 | | 40 | pF |
 | Detector leakage | | 10 | | pA |
 | Detector pulse | | 400 | | ns |
-| Charge for a code below 255 | 0 | | 19.3 (ss_cold) | pC |
+| Charge for a code below 255 | 0 | | 18.7 (ss_cold), 19.5 (tt) | pC |
 
 The corners of sign-off are tt (3.3 V, 27 C, typical passives), ss_cold (3.0 V, -20 C, wcs
 passives, VDDD 1.08 V) and ff_hot (3.6 V, 85 C, bcs passives, VDDD 1.32 V). Six further crossings
@@ -74,31 +74,25 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 <!-- electrical table: written by tools/datasheet_table.py -->
 
-Figures from the CI run of db3e3f0. Where a corner gives several figures (Cd 2 and 40 pF), their range is shown.
+Figures from the CI run of 48e0fed. Where a corner gives several figures (Cd 2 and 40 pF), their range is shown.
 
 | Row | Name | Limit | Unit | tt | ss_cold | ff_hot | Min | Max | Mismatch samples | Source |
 |---|---|---|---|---|---|---|---|---|---|---|
-| Transimpedance of the extracted front end alone at 1 kHz, 90.3 dBohm within 2 dB (Cd 2 and 40 pF) | frontend_transimpedance_1k | min 88.3, max 92.3 | dBohm | 90.3 | 91.1 | 89.5 | 89.5 | 91.1 |  | extracted |
-| N+ areas outside an NWell farther than 20 um from a substrate tie (LU.b) | rule_lu_b | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
-| Metal1 spacing of 0.22 um beside lines wider than 0.3 um over a run above 1 um | rule_metal1_wide_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
-| Metal2 to Metal5 spacing of 0.24 um beside lines wider than 0.39 um over a run above 1 um | rule_metal2to5_wide_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
-| Metal1 to Metal5 spacing of 0.6 um where width and run both pass 10 um | rule_wide10_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
-| TopMetal2 spacing of 5 um beside lines wider than 5 um over a run above 50 um | rule_topmetal2_wide_space | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
 | Transimpedance at 1 kHz, 90.3 dBohm within 2 dB (Cd 2 and 40 pF) | transimpedance_1k | min 88.3, max 92.3 | dBohm | 90.3 | 91.1 | 89.5 | 89.5 | 91.1 |  | extracted |
 | Transimpedance at 1 kHz over mismatch samples | transimpedance_1k_mismatch | min 88.3, max 92.3 | dBohm |  |  |  | 90.2 | 90.4 | 90.2 to 90.4 (16) | extracted |
-| Change of output noise, 1 to 100 kHz (.noise estimate), from Cd 2 to 40 pF | noise_cd_change | max 10 | % | 0.0344 | 0.0348 | 0.0367 | 0.0344 | 0.0367 |  | extracted |
-| Change of output noise from Cd 2 to 40 pF, stretch goal | noise_cd_change_stretch | max 5 | % | 0.0344 | 0.0348 | 0.0367 | 0.0344 | 0.0367 |  | extracted |
+| Change of output noise, 1 to 100 kHz (.noise estimate), from Cd 2 to 40 pF | noise_cd_change | max 10 | % | 0.0344 | 0.0342 | 0.0367 | 0.0342 | 0.0367 |  | extracted |
+| Change of output noise from Cd 2 to 40 pF, stretch goal | noise_cd_change_stretch | max 5 | % | 0.0344 | 0.0342 | 0.0367 | 0.0342 | 0.0367 |  | extracted |
 | Phase margin of the conveyor's X follower loop (Cd 2 and 40 pF) | ccii_phase_margin | min 45 | deg | 60.9 to 68.5 | 68.4 to 78.2 | 54.4 to 58.7 | 54.4 | 78.2 |  | extracted |
-| LSB size from the fitted line of six conversions, 78.1 fC within 5% | conversion_gain_typical | min 74.2, max 82 | fC | 80.7 |  |  | 80.7 | 80.7 |  | extracted |
+| LSB size from the fitted line of six conversions, 78.1 fC within 5% | conversion_gain_typical | min 74.2, max 82 | fC | 78 |  |  | 78 | 78 |  | extracted |
 | Conversions of the six charges that end with ready, in range and rising | conversions_every_corner | min 6 |  | 6 | 6 | 6 | 6 | 6 |  | extracted |
-| Code INL over six charges from the corner's least-squares line | inl | min 0, max 1.5 | LSB | 0.476 | 0.714 | 0.448 | 0.448 | 0.714 |  | extracted |
-| Change of the full-scale code from Cd 2 to 40 pF | fullscale_cd_shift | min 0, max 2 | LSB | 0 | 0 | 0 | 0 | 0 |  | extracted |
-| Phase margin of the peak detector loop while tracking | peakhold_phase_margin | min 45 | deg | 51.6 | 52 | 52.9 | 51.6 | 52.9 |  | schematic |
-| Held peak in test mode against Vstep Cinj/Cf (Cd 2 and 40 pF) | inject_error | min 0, max 3 | % | 0.0858 to 0.0865 | 0.58 to 0.755 | 0.393 to 0.537 | 0.0858 | 0.755 |  | extracted |
-| Held peak in test mode against Vstep Cinj/Cf over mismatch samples | inject_error_mismatch | min 0, max 3 | % |  |  |  | 0.105 | 1.59 | 0.105 to 1.59 (10) | extracted |
+| Code INL over six charges from the corner's least-squares line | inl | min 0, max 1.5 | LSB | 0.467 | 0.467 | 0.467 | 0.467 | 0.467 |  | extracted |
+| Change of the full-scale code from Cd 2 to 40 pF | fullscale_cd_shift | min 0, max 2 | LSB | 0 | 1 | 0 | 0 | 1 |  | extracted |
+| Phase margin of the peak detector loop while tracking | peakhold_phase_margin | min 45 | deg | 54.2 | 54.4 | 55.8 | 54.2 | 55.8 |  | extracted |
+| Held peak in test mode against Vstep Cinj/Cf (Cd 2 and 40 pF) | inject_error | min 0, max 3 | % | 0.498 to 0.665 | 0.911 to 1.08 | 0.00846 to 0.121 | 0.00846 | 1.08 |  | extracted |
+| Held peak in test mode against Vstep Cinj/Cf over mismatch samples | inject_error_mismatch | min 0, max 3 | % |  |  |  | 0.00481 | 1.41 | 0.00481 to 1.41 (10) | extracted |
 | Code of a charge 2 us after PD release against the settled code | wake_code_error | min 0, max 1 | LSB | 0 | 0 | 0 | 0 | 0 |  | extracted |
-| Time from PD release to ready for a charge 2 us after release | wake_ready_time | min 0, max 10 | us | 8.07 | 8.29 | 7.81 | 7.81 | 8.29 |  | extracted |
-| Power-down current into VDDA, VDDD and IBIAS at 85 C, fast corner | pd_current | min 0, max 1 | uA |  |  | 0.0332 | 0.0332 | 0.0332 |  | extracted |
+| Time from PD release to ready for a charge 2 us after release | wake_ready_time | min 0, max 10 | us | 8.23 | 8.45 | 7.97 | 7.97 | 8.45 |  | extracted |
+| Power-down current into VDDA, VDDD and IBIAS at 85 C, fast corner | pd_current | min 0, max 1 | uA |  |  | 0.0351 | 0.0351 | 0.0351 |  | extracted |
 | Active VDDA current at 3.3 V, 27 C, typical | active_current | min 0, max 0.6 | mA | 0.463 |  |  | 0.463 | 0.463 |  | extracted |
 | Largest code difference between the real-number model and the transistors over six charges | model_agreement | min 0, max 2 | LSB | 2 |  |  | 2 | 2 |  | model |
 | Failed checks of the self-checking controller testbench around the model | controller_bench | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | RTL |
@@ -107,22 +101,23 @@ Figures from the CI run of db3e3f0. Where a corner gives several figures (Cd 2 a
 | Worst hold slack at the slow and fast corners with a 5% derate | controller_hold_slack | min 0 | ns | 0.141 |  |  | 0.141 | 0.141 |  | flow layout |
 | Violations left after detailed routing of the controller | controller_routing | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | flow layout |
 | Wrong line levels in a TEST window: Z reset closed in ARM, HOLD and RUNDOWN, Rf open only in TRACK, HOLDC reset open from ARM on | test_window_sequence | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | schematic |
-| Held test peak against Vstep Cinj/Cf with a 1 ns INJ edge, so a peak detector overshoot would be held | inject_fast_edge | min 0, max 3 | % | 0.0858 to 0.0865 | 0.58 to 0.755 | 0.393 to 0.537 | 0.0858 | 0.755 |  | extracted |
+| Held test peak against Vstep Cinj/Cf with a 1 ns INJ edge, so a peak detector overshoot would be held | inject_fast_edge | min 0, max 3 | % | 0.498 to 0.665 | 0.911 to 1.08 | 0.00846 to 0.121 | 0.00846 | 1.08 |  | extracted |
 | Transimpedance at 1 kHz over mismatch samples at ff_hot | transimpedance_1k_mismatch_ff_hot | min 88.3, max 92.3 | dBohm |  |  |  | 89.5 | 89.6 | 89.5 to 89.6 (8) | extracted |
 | Spread of the transimpedance at 1 kHz over mismatch samples at ff_hot, which the schematic holds near 0.07 dB | transimpedance_1k_sigma_ff_hot | max 0.1 | dB |  |  |  | 0.041 | 0.041 |  | extracted |
 | Z against VREF at the operating point of the ac bench | ac_operating_point | min -5, max 5 | mV | -0.0389 | -0.029 | -0.0481 | -0.0481 | -0.029 |  | extracted |
 | Z against VREF at the operating point of the noise bench, Cd 2 pF | noise_operating_point | min 0, max 5 | mV | 0.0389 | 0.029 | 0.0481 | 0.029 | 0.0481 |  | extracted |
-| Power-down current into VDDA, VDDD and IBIAS at every corner | pd_current_every_corner | min 0, max 1 | uA | 0.0023 | 0.00137 | 0.0332 | 0.00137 | 0.0332 |  | extracted |
+| Power-down current into VDDA, VDDD and IBIAS at every corner | pd_current_every_corner | min 0, max 1 | uA | 0.00413 | 0.00313 | 0.0351 | 0.00313 | 0.0351 |  | extracted |
 | Active VDDA current at every corner | active_current_every_corner | min 0, max 0.6 | mA | 0.463 | 0.453 | 0.471 | 0.453 | 0.471 |  | extracted |
-| LSB size from the fitted line of six conversions at every corner, where the untrimmed channel moves with Rf and Chold | conversion_gain_every_corner | min 74.2, max 82 | fC | 80.7 | 77.4 | 85.5 | 77.4 | 85.5 |  | extracted |
+| LSB size from the fitted line of six conversions at every corner, where the untrimmed channel moves with Rf and Chold | conversion_gain_every_corner | min 74.2, max 82 | fC | 78 | 74.9 | 82.1 | 74.9 | 82.1 |  | extracted |
+| LSB from the fitted line of six conversions, 78.1 fC within 1 %, as the hold capacitor's centring unit sets it | conversion_gain_centred | min 77.32, max 78.88 | fC | 78 |  |  | 78 | 78 |  | extracted |
 | VDDD current of the synthesised controller behind its supply switch in power-down with CLK low, its share of the power-down budget | controller_pd_leakage | min 0, max 500 | nA |  |  | 17.5 | 17.5 | 17.5 |  | schematic |
 | VDDD current of the synthesised controller behind its supply switch in power-down with CLK low, at every corner | controller_pd_leakage_every_corner | min 0, max 500 | nA | 0.553 | 0.0416 | 17.5 | 0.0416 | 17.5 |  | schematic |
-| Rundown current against a tenth of the bias current, mid-range | rundown_ratio | min -3, max 3 | % | 0.344 | 0.644 | 0.332 | 0.332 | 0.644 |  | schematic |
-| Change of the rundown current over the HOLDC range, which would bend the code line | rundown_compliance | min 0, max 0.2 | % | 0.00506 | 0.00594 | 0.00485 | 0.00485 | 0.00594 |  | schematic |
+| Rundown current against a tenth of the bias current, mid-range | rundown_ratio | min -3, max 3 | % | 0.344 | 0.644 | 0.332 | 0.332 | 0.644 |  | extracted |
+| Change of the rundown current over the HOLDC range, which would bend the code line | rundown_compliance | min 0, max 0.2 | % | 0.00506 | 0.00594 | 0.00485 | 0.00485 | 0.00594 |  | extracted |
 | Drop of the controller's switched supply below VDDD while it is clocked at 50 MHz | controller_supply_droop | min 0, max 50 | mV | 26.6 | 21.8 | 40.9 | 21.8 | 40.9 |  | schematic |
 | Switched supply of the controller, in percent of VDDD, when ctrlpower releases the controller's PD | controller_wake_supply | min 90, max 100 | % | 97 | 92.4 | 98.3 | 92.4 | 98.3 |  | schematic |
 | Time from PD falling to the release of the controller's own PD by ctrlpower | controller_wake_time | min 0, max 20 | ns | 7.22 | 10.3 | 6.19 | 6.19 | 10.3 |  | schematic |
-| Code of an empty window over mismatch samples, within the offset table's 0 to 6 | range_zero_code | min 0, max 6 | LSB |  |  |  | 3 | 5 | 3 to 5 (8) | extracted |
+| Code of an empty window over mismatch samples, within the offset table's 0 to 6 | range_zero_code | min 0, max 6 | LSB |  |  |  | 4 | 5 | 4 to 5 (8) | extracted |
 | Code of 1.0 pC above that of the empty window, over mismatch samples | range_low_charge | min 1 | LSB |  |  |  | 12 | 13 | 12 to 13 (8) | extracted |
 | OVERFLOW after 18.0 pC over mismatch samples (0 is clear) | range_full_scale | min 0, max 0.5 |  |  |  |  | 0 | 0 | 0 (8) | extracted |
 | READY after each of the three windows (3 is all), over mismatch samples | range_windows_ready | min 2.5 |  |  |  |  | 3 | 3 | 3 (8) | extracted |
@@ -130,11 +125,36 @@ Figures from the CI run of db3e3f0. Where a corner gives several figures (Cd 2 a
 | Phase margin of the Z null loop over mismatch samples, where the trimmed current moves its crossover | null_phase_margin_mismatch | min 45 | deg |  |  |  | 59.8 | 60.3 | 59.8 to 60.3 (8) | extracted |
 | Z current left by the null at TRACK and at HOLD, over mismatch samples | null_residual | min 0, max 30 | nA |  |  |  | 11.2 | 15.2 | 11.2 to 15.2 (8) | extracted |
 | Z current left by the null at TRACK and at HOLD | null_residual_corners | min 0, max 30 | nA | 14.3 | 11.1 | 17.4 | 11.1 | 17.4 |  | extracted |
-| Z current left by the null at TRACK and at HOLD of the first window after PD release | null_wake_residual | min 0, max 30 | nA | 14.3 | 12.2 | 17.4 | 12.2 | 17.4 |  | extracted |
+| Z current left by the null at TRACK and at HOLD of the first window after PD release | null_wake_residual | min 0, max 30 | nA | 14.3 | 12.4 | 17.4 | 12.4 | 17.4 |  | extracted |
 | Z current at the latest end of RUNDOWN, 7.8 us after the null is held | null_held_window | min 0, max 30 | nA |  |  | 17.4 | 17.4 | 17.4 |  | extracted |
-| LSB of the real-number model from six conversions, 78.1 fC within 5%, with its parameters from the block runs | model_lsb | min 74.2, max 82 | fC | 80.7 |  |  | 80.7 | 80.7 |  | model |
-| Code of an empty window in the real-number model, within the offset table's 0 to 6 | model_zero_code | min 0, max 6 | LSB | 4 |  |  | 4 | 4 |  | model |
+| LSB of the real-number model from six conversions, 78.1 fC within 5%, with its parameters from the block runs | model_lsb | min 74.2, max 82 | fC | 77.9 |  |  | 77.9 | 77.9 |  | model |
+| Code of an empty window in the real-number model, within the offset table's 0 to 6 | model_zero_code | min 0, max 6 | LSB | 5 |  |  | 5 | 5 |  | model |
 | Largest code difference between the real-number model and the transistors for 7.8 pC collected in 50 ns and in 1 us | collection_model_agreement | min 0, max 2 | LSB | 1 |  |  | 1 | 1 |  | extracted |
+| Transimpedance of the extracted front end alone at 1 kHz, 90.3 dBohm within 2 dB (Cd 2 and 40 pF) | frontend_transimpedance_1k (frontend) | min 88.3, max 92.3 | dBohm | 90.3 | 91.1 | 89.5 | 89.5 | 91.1 |  | extracted |
+| N+ areas outside an NWell farther than 20 um from a substrate tie (LU.b) | rule_lu_b (frontend) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal1 spacing of 0.22 um beside lines wider than 0.3 um over a run above 1 um | rule_metal1_wide_space (frontend) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal2 to Metal5 spacing of 0.24 um beside lines wider than 0.39 um over a run above 1 um | rule_metal2to5_wide_space (frontend) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal1 to Metal5 spacing of 0.6 um where width and run both pass 10 um | rule_wide10_space (frontend) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| TopMetal2 spacing of 5 um beside lines wider than 5 um over a run above 50 um | rule_topmetal2_wide_space (frontend) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| N+ areas outside an NWell farther than 20 um from a substrate tie (LU.b) | rule_lu_b (peakhold) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal1 spacing of 0.22 um beside lines wider than 0.3 um over a run above 1 um | rule_metal1_wide_space (peakhold) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal2 to Metal5 spacing of 0.24 um beside lines wider than 0.39 um over a run above 1 um | rule_metal2to5_wide_space (peakhold) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal1 to Metal5 spacing of 0.6 um where width and run both pass 10 um | rule_wide10_space (peakhold) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| TopMetal2 spacing of 5 um beside lines wider than 5 um over a run above 50 um | rule_topmetal2_wide_space (peakhold) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Held level less IN, 0.2 us into HOLD after a 0.4 V step in TRACK | held_offset (peakhold) | min -3, max 3 | mV | -0.796 | -0.759 | -0.125 | -0.796 | -0.125 |  | extracted |
+| Change of HOLDC over the 5 us of a full rundown, RUN low | hold_droop (peakhold) | min -1, max 1 | mV | -0.004 | -0.002 | 0.014 | -0.004 | 0.014 |  | extracted |
+| N+ areas outside an NWell farther than 20 um from a substrate tie (LU.b) | rule_lu_b (rundown) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal1 spacing of 0.22 um beside lines wider than 0.3 um over a run above 1 um | rule_metal1_wide_space (rundown) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal2 to Metal5 spacing of 0.24 um beside lines wider than 0.39 um over a run above 1 um | rule_metal2to5_wide_space (rundown) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal1 to Metal5 spacing of 0.6 um where width and run both pass 10 um | rule_wide10_space (rundown) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| TopMetal2 spacing of 5 um beside lines wider than 5 um over a run above 50 um | rule_topmetal2_wide_space (rundown) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Rundown current against a tenth of IBIAS, worst of OUT at VREF - 0.05 V, VREF + 0.4 V and VREF + 0.85 V | rundown_ratio (rundown) | min -1, max 1 | % | 0.347 | 0.647 | 0.335 | 0.335 | 0.647 |  | extracted |
+| N+ areas outside an NWell farther than 20 um from a substrate tie (LU.b) | rule_lu_b (comparator) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal1 spacing of 0.22 um beside lines wider than 0.3 um over a run above 1 um | rule_metal1_wide_space (comparator) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal2 to Metal5 spacing of 0.24 um beside lines wider than 0.39 um over a run above 1 um | rule_metal2to5_wide_space (comparator) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Metal1 to Metal5 spacing of 0.6 um where width and run both pass 10 um | rule_wide10_space (comparator) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| TopMetal2 spacing of 5 um beside lines wider than 5 um over a run above 50 um | rule_topmetal2_wide_space (comparator) | min 0, max 0 |  | 0 |  |  | 0 | 0 |  | layout |
+| Delay from IN crossing the threshold node to OUT falling through VDDA/2, on a 146 mV/us ramp from three start levels, into the lvldn shifter | comparator_delay (comparator) | min 0, max 40 | ns | 27.3 | 26.6 | 28 | 26.6 | 28 |  | extracted |
 
 <!-- end of electrical table -->
 
@@ -142,12 +162,17 @@ Figures from the CI run of db3e3f0. Where a corner gives several figures (Cd 2 a
 
 ![Codes against charge](plots/codes.png)
 
-The code grows with the charge at 80.7 fC a count at tt (channel bench of the CI run named above,
-Cd 40 pF). The channel is untrimmed, so the slope moves with Rf and the hold capacitor over the
-corners: 77.4 fC at ss_cold and 85.5 fC at ff_hot. The specification sets the 74.2 to 82 fC band
-at tt only, and the every-corner row is a stretch row, so ff_hot stands outside the band without
-failing sign-off. The empty window reads 3 to 5, which is the pedestal set at the comparator threshold
-with the offsets of the offset table.
+The code grows with the charge at 78.0 fC a count at tt (channel bench of the CI run named above,
+Cd 40 pF), within 0.2 % of the specification's 78.1 fC, since the hold capacitor's centring unit is
+sized for it. The channel is untrimmed, so the slope moves with Rf and the hold capacitor over the
+corners: 74.9 fC at ss_cold and 82.1 fC at ff_hot. The specification sets the 74.2 to 82 fC band
+at tt only, and the every-corner row is a stretch row, so ff_hot stands just outside the band
+without failing sign-off. The empty window reads 4 to 5, which is the pedestal set at the
+comparator threshold with the offsets of the offset table.
+
+With 78 fC a count and that pedestal, 255 counts end below 20 pC: the last code below OVERFLOW
+comes at 19.5 pC at tt and 18.7 pC at ss_cold (model sweep below), while 18 pC reads 236 at tt
+and 246 at ss_cold in the channel bench.
 
 The linearity over the whole range comes from the model, since a transistor run of 1,000 windows
 would take days. `make sweep` takes each corner's model parameters from the block runs of the
@@ -157,11 +182,11 @@ INL is taken from the code transitions against their least-squares line. With 10
 
 | Corner | LSB (fC) | DNL (LSB) | INL (LSB) | Missing codes | Codes from 0 to 20 pC | OVERFLOW from |
 |---|---|---|---|---|---|---|
-| tt | 80.78 | 0.11 | 0.06 | 0 | 4 to 251 | above 20 pC |
-| ss_cold | 77.50 | 0.10 | 0.05 | 0 | 5 to 254 | 19.39 pC |
-| ff_hot | 85.63 | 0.07 | 0.06 | 0 | 4 to 237 | above 20 pC |
+| tt | 77.83 | 0.10 | 0.06 | 0 | 5 to 254 | 19.51 pC |
+| ss_cold | 74.80 | 0.07 | 0.07 | 0 | 5 to 254 | 18.70 pC |
+| ff_hot | 82.35 | 0.09 | 0.06 | 0 | 4 to 246 | above 20 pC |
 
-These come from `make sweep` on commit db3e3f0 (model). The transistor channel's INL over its six
+These come from `make sweep` on commit 48e0fed (model, with the drawn converter's block runs). The transistor channel's INL over its six
 charges, from the CI run, is in the table above (row inl). The model agrees with the transistor
 channel within the model_agreement row at tt; it was not compared with the transistors at the
 other corners.
@@ -271,9 +296,9 @@ within the CLAMP phase and READY comes within the wake_ready_time row. The Z nul
 through CLAMP after the release, so the first window after a long sleep reads up to the
 wake_code_error figure above the settled code at ss_cold.
 
-| Current at ff_hot, PD high, CLK low (the CI run of afc67ec) | Value | Source |
+| Current at ff_hot, PD high, CLK low (the CI run of 48e0fed) | Value | Source |
 |---|---|---|
-| VDDA | 4.3 nA | power bench, channel run, extracted |
+| VDDA | 6.1 nA | power bench, channel run, extracted |
 | VDDD, level shifters, output buffers and ctrlpower | 25.9 nA | power bench, channel run, extracted |
 | IBIAS pin | 0.1 nA | power bench, channel run, extracted |
 | VDDD, the synthesised controller behind its switch | 3.0 nA | power bench, kit-cell controller run |
@@ -320,7 +345,7 @@ corners with a 5 % derate (flow bench).
 | Worst hold slack (slow, fast) | 0.169 ns, 0.141 ns |
 | Violations after detailed routing | 0 |
 
-These come from the flow bench in the CI run of db3e3f0. The controller's
+These come from the flow bench in the CI run of 48e0fed. The controller's
 own bench runs it around the channel model in Icarus (91 checks: codes across the range, an
 empty window, over-range and the window after it, a TEST window, PD in mid-window and the wake
 after it, START during RUNDOWN), and the reset test checks every output for unknown levels
@@ -328,7 +353,8 @@ after reset in eight input states.
 
 ## Open items
 
-No row is open: signoff/pending holds none in the CI run of db3e3f0. Two rows are met with
+No row is open: signoff/pending holds none in the CI run of 48e0fed. Two rows are met with
 little or no margin: model_agreement reads 2 LSB against its limit of 2 (the transistor codes
 stand 1 to 2 LSB above the model's from 1 pC up), and the every-corner LSB, a stretch row, reads
-85.5 fC at ff_hot against the 82 fC that the specification sets at tt.
+82.1 fC at ff_hot against the 82 fC that the specification sets at tt. A 20 pC charge overflows
+at tt and ss_cold, as the section Conversion explains.
