@@ -197,7 +197,7 @@ Z shapes the conveyed current with Rf Cf (687 ns at tt), so the held peak, and w
 depends on how long the detector takes to deliver its charge. A rectangular pulse of length T
 peaks at (tau/T)(1 - exp(-T/tau)) Q/Cf, which is 0.758 Q/Cf for the 400 ns pulse that the LSB
 rows use. A shorter pulse gives more counts for the same charge, so the charge that reaches code
-255 falls to about 16.5 pC at 50 ns. A pulse is caught whole when it ends before 3.1 us after
+255 falls to about 16 pC at 50 ns. A pulse is caught whole when it ends before 3.1 us after
 START, so a 1 us pulse must arrive by 2.1 us.
 
 ![Conversion gain against collection time](plots/collection.png)
@@ -206,21 +206,21 @@ The curve is the channel model at its tt parameters (those of model/iceslope_cha
 the block runs of the model bench at tt reproduce), converting the six charges of the channel
 bench as rectangles of 50 ns to 1 us with 5 ns edges, 2 us after START. The LSB is the slope of
 the codes that end in range. The points are the two windows of the collection bench
-(benches/collection.sp), 7.8 pC in 1 us and then in 50 ns at tt, Cd 40 pF, run with the deck and
-model of commit 3a42f40. Each window reads one code above the model, and the collection_model_agreement row holds each within 2 LSB at tt. `make collection`
+(benches/collection.sp), 7.8 pC in 1 us and then in 50 ns at tt, Cd 40 pF, from the CI run of
+48e0fed with the drawn converter. Each window reads one code above the model, and the collection_model_agreement row holds each within 2 LSB at tt. `make collection`
 runs the bench, and `tools/collection.py` writes the plot and the table.
 
 | Collection time (ns) | LSB (fC) | Gain against 400 ns | Rf Cf shaping alone | Code at 7.8 pC, model | Code at 7.8 pC, transistors |
 |---|---|---|---|---|---|
-| 50 | 65.8 | 1.224 | 1.273 | 122 | 123 |
-| 100 | 67.3 | 1.196 | 1.228 | 120 | |
-| 200 | 71.4 | 1.127 | 1.145 | 113 | |
-| 400 | 80.5 | 1.000 | 1.000 | 100 | |
-| 700 | 97.1 | 0.829 | 0.827 | 84 | |
-| 1000 | 114.9 | 0.701 | 0.695 | 72 | 73 |
+| 50 | 63.6 | 1.226 | 1.272 | 127 | 128 |
+| 100 | 64.9 | 1.201 | 1.228 | 124 | |
+| 200 | 68.7 | 1.135 | 1.144 | 117 | |
+| 400 | 77.9 | 1.000 | 1.000 | 104 | |
+| 700 | 93.8 | 0.831 | 0.827 | 87 | |
+| 1000 | 111.0 | 0.702 | 0.695 | 74 | 75 |
 
 Below about 200 ns the model gains less than the shaping alone, because the peak detector trails
-the steep Z ramp of a short pulse by its 2.9 ns lag and holds short of the top.
+the steep Z ramp of a short pulse by its 3.4 ns lag and holds short of the top.
 
 ## Window timing
 
