@@ -22,45 +22,52 @@ VDDD --[ ctrlpower ]-- VDDC of iceslope_ctrl, cut in PD, with its outputs clampe
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit db3e3f0 (2026-12-25, 26 minutes
-13 seconds of wall time on this 8-core machine, empty HOME, shared beside it). The front end is
-its drawn layout with extracted capacitance (parasitics "c"), and the other analog cells are their
-schematics, at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C,
-wcs passives) and ff_hot (3.6 V, 85 C, bcs passives). The controller rows come from the kit-cell
+The figures below come from `.ci/run` on a clean clone of commit 48e0fed (2026-12-25, 32 minutes
+46 seconds of wall time and 184.7 CPU-minutes on this 8-core machine, empty HOME, shared beside
+it, with a model sweep and crossing runs of the session sharing the machine). The front end, the
+peak detector, the rundown source and the comparator are their drawn layouts with extracted
+capacitance (parasitics "c"), and bias, the level shifters and ctrlpower are their schematics,
+at the three corners of the specification: tt (3.3 V, 27 C), ss_cold (3.0 V, -20 C, wcs
+passives) and ff_hot (3.6 V, 85 C, bcs passives). The controller rows come from the kit-cell
 netlist of the synthesised controller (leakage and supply switch), from Icarus (controller bench
 and reset test) and from the routed flow. Where two figures stand they are Cd 2 / 40 pF.
-signoff/frontend.toml ended SIGNOFF PASS (DRC, LVS, the rule script and the transimpedance of the
-front end alone, its planted fault caught), and signoff/iceslope.toml ended SIGNOFF PASS (46 of 46
-spec items, 3 of 3 planted faults caught). `signoff/pending` holds no row.
+
+Every configuration ended SIGNOFF PASS: signoff/iceslope.toml (47 of 47 spec items, 3 of 3
+planted faults caught), and the four drawn blocks, each with DRC, LVS, the rule script and its
+own row: signoff/frontend.toml (its planted layout fault caught), signoff/peakhold.toml,
+signoff/rundown.toml (its planted layout fault caught) and signoff/comparator.toml.
+`signoff/pending` holds no row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Transimpedance at 1 kHz (dBohm) | 88.3 to 92.3 | 90.3 | 91.1 | 89.5 | met |
 | Transimpedance, 16 mismatch samples (dBohm) | 88.3 to 92.3 | 90.2 to 90.4 | | | met |
 | Transimpedance, 8 mismatch samples at ff_hot (dBohm), and its sigma (dB) | 88.3 to 92.3; at most 0.1 | | | 89.5 to 89.6; 0.041 | met (project rows) |
-| Output noise change, Cd 2 to 40 pF (%) | at most 10 (stretch 5) | 0.034 | 0.035 | 0.037 | met |
+| Output noise change, Cd 2 to 40 pF (%) | at most 10 (stretch 5) | 0.034 | 0.034 | 0.037 | met |
 | X follower phase margin (deg) | at least 45 | 68.5 / 60.9 | 78.2 / 68.4 | 58.7 / 54.4 | met |
-| LSB from six conversions (fC) | 74.2 to 82.0 at tt | 80.7 | 77.4 | 85.5 | met at tt; ff_hot is over 82 in the stretch row that reads every corner |
+| LSB from six conversions (fC) | 74.2 to 82.0 at tt | 78.0 | 74.9 | 82.1 | met at tt; ff_hot is over 82 in the stretch row that reads every corner |
+| LSB at tt within 1 % of 78.1 fC | 77.32 to 78.88 | 78.0 | | | met (project row) |
 | Conversions ending in range and rising | 6 | 6 | 6 | 6 | met |
-| INL over six charges (LSB) | at most 1.5 | 0.48 | 0.71 | 0.45 | met |
-| Full-scale code shift, Cd 2 to 40 pF (LSB) | at most 2 | 0 | 0 | 0 | met |
-| Peak detector phase margin (deg) | at least 45 | 51.6 | 52.0 | 52.9 | met |
-| Test injection error (%) | at most 3 | 0.09 / 0.09 | 0.58 / 0.75 | 0.54 / 0.39 | met |
-| Test injection error, 10 mismatch samples (%) | at most 3 | 0.10 to 1.59 | | | met |
+| Codes of 1.0 to 18.0 pC, and of an empty window | | 18 to 236, 5 | 19 to 246, 5 | 16 to 223, 4 | printed |
+| INL over six charges (LSB) | at most 1.5 | 0.47 | 0.47 | 0.47 | met |
+| Full-scale code shift, Cd 2 to 40 pF (LSB) | at most 2 | 0 | 1 | 0 | met |
+| Peak detector phase margin (deg) | at least 45 | 54.2 | 54.4 | 55.8 | met |
+| Test injection error (%) | at most 3 | 0.50 / 0.66 | 0.91 / 1.08 | 0.01 / 0.12 | met |
+| Test injection error, 10 mismatch samples (%) | at most 3 | 0.00 to 1.41 | | | met |
 | Wake code error (LSB) | at most 1 | 0 | 0 | 0 | met |
-| Wake ready time (us) | at most 10 | 8.07 | 8.29 | 7.81 | met |
-| Power-down current (uA) | at most 1 at ff_hot | 0.0023 | 0.0014 | 0.033 | met, the controller included |
+| Wake ready time (us) | at most 10 | 8.23 | 8.45 | 7.97 | met |
+| Power-down current (uA) | at most 1 at ff_hot | 0.0041 | 0.0031 | 0.035 | met, the controller included |
 | Active VDDA current (mA) | at most 0.6 at tt | 0.463 | 0.453 | 0.471 | met |
 | Rundown current against a tenth of IBIAS (%) | -3 to 3 | 0.34 | 0.64 | 0.33 | met |
 | Z null phase margin (deg) | at least 45 | 59.9 | 60.7 | 59.3 | met |
 | Z null phase margin, 8 mismatch samples (deg) | at least 45 | 59.8 to 60.3 | | | met |
 | Z residual at TRACK and HOLD (nA) | at most 30 | 14.3 | 11.1 | 17.4 | met |
 | Z residual, 8 mismatch samples (nA) | at most 30 | 11.2 to 15.2 | | | met |
-| Z residual, first window after wake (nA) | at most 30 | 14.3 | 12.2 | 17.4 | met |
+| Z residual, first window after wake (nA) | at most 30 | 14.3 | 12.4 | 17.4 | met |
 | Z residual 7.8 us after the hold (nA) | at most 30 at ff_hot | | | 17.4 | met |
-| Channel range, 8 mismatch samples: empty / 1 pC / 18 pC | 0 to 6 / above 0 / no OVERFLOW | 3 to 5 / 12 to 13 LSB above / none | | | met |
+| Channel range, 8 mismatch samples: empty / 1 pC / 18 pC | 0 to 6 / above 0 / no OVERFLOW | 4 to 5 / 12 to 13 LSB above / none | | | met |
 | Model against transistors, six charges (LSB) | at most 2 at tt | 2 | | | met, at the limit |
-| Model LSB (fC) and empty code (LSB) | 74.2 to 82.0, 0 to 6 | 80.7, 4 | | | met |
+| Model LSB (fC) and empty code (LSB) | 74.2 to 82.0, 0 to 6 | 77.9, 5 | | | met |
 | Model against transistors, 7.8 pC in 50 ns and in 1 us (LSB) | at most 2 at tt | 1 | | | met (project row) |
 | Controller bench failures, reset unknowns | 0, 0 | 0, 0 | | | met (Icarus) |
 | Controller setup and hold slack (ns), route violations | at least 0, 0 | 12.66, 0.141, 0 | | | met (slow and fast kit corners) |
@@ -69,38 +76,46 @@ spec items, 3 of 3 planted faults caught). `signoff/pending` holds no row.
 | Controller supply at its release (% of VDDD) | at least 90 | 97.0 | 92.4 | 98.3 | met |
 | Controller release after PD falls (ns) | at most 20 | 7.2 | 10.3 | 6.2 | met |
 
+The drawn blocks' own rows, on each block alone with its extracted layout:
+
+| Block row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Front end transimpedance at 1 kHz (dBohm) | 88.3 to 92.3 | 90.3 | 91.1 | 89.5 |
+| Peak detector, held level against a 0.4 V step (mV) | -3 to 3 | -0.80 | -0.76 | -0.13 |
+| Peak detector, droop over 5 us of hold (mV) | -1 to 1 | -0.004 | -0.002 | 0.014 |
+| Rundown current against IBIAS/10, worst of VREF - 0.05 to + 0.85 V (%) | -1 to 1 | 0.35 | 0.65 | 0.34 |
+| Comparator delay on the 146 mV/us ramp (ns) | at most 40 | 27.3 | 26.6 | 28.0 |
+
 The model agreement row reads 2 LSB, its limit: the transistor codes stand 1 to 2 LSB above the
-model's from 1 pC up while the empty window agrees (4 and 4), and at 18 pC the channel holds
-642.2 mV against the 637.6 mV peak of the model's front end run. Its cause has not been separated.
+model's from 1 pC up while the empty window agrees (5 and 5). Its cause has not been separated.
+With the LSB centred on 78.1 fC, 255 counts end at 19.5 pC at tt and 18.7 pC at ss_cold (model
+sweep, doc/datasheet.md), so 20 pC overflows there.
 
 ### Sign-off time
 
-The CI run above spent 177 minutes of single-thread ngspice runs in the sign-off of
+The CI run above spent 211 minutes of single-thread ngspice runs in the sign-off of
 signoff/iceslope.toml (the span of each run folder's file times, `python3 tools/run_times.py`),
-with every run under half its bench's limit: the longest are the channel (8.3 minutes), the
-model (8.7), wake (5.5), cdshift and controller_supply (4.4) and channel_range (3.8). The
-planted faults took 118 s and signoff/frontend.toml under half a minute. The line that .ci/run
-printed for its CPU time read 0.0 there, because `times` ran in a pipe and so reported a
-subshell; it now writes to a file first. A clean-clone `.ci/run` of 7e9279f, with that fix and the
-records of the run above, printed "CI time: 24 min 37 s, 169.6 CPU-minutes", ended SIGNOFF PASS
-for both configurations, and gave the same figure for every row. So did the clean-clone run of
-1eaff18, where the wake bench moved onto the shared channel pair: "CI time: 26 min 39 s, 184.1
-CPU-minutes", both SIGNOFF PASS, the longest run the model at 9.1 minutes.
+with every run under half its bench's limit: the longest are the channel (11.7 minutes), the
+model (9.5), cdshift (6.2), wake (6.1) and controller_supply (4.8). The planted faults took 180 s,
+and the four block configurations about a minute and a half together. The run shared the machine with
+a model sweep and crossing runs of one or two threads, which lengthened its runs: the clean-clone
+run of 1eaff18 before the converter was drawn took 26 minutes 39 seconds and 184.1 CPU-minutes,
+with 177 minutes of runs.
 
 | Bench | Runs | Longest run (min) | Sum (min) | Limit (min) |
 |---|---|---|---|---|
-| channel | 6 | 8.3 | 49.0 | 30 |
-| channel_range | 8 | 3.8 | 28.6 | 15 |
-| inject | 16 | 1.6 | 24.2 | 15 |
-| wake | 3 | 5.5 | 15.1 | 30 |
-| controller_supply | 3 | 4.4 | 13.1 | 15 |
-| cdshift | 3 | 4.4 | 12.7 | 25 |
-| model | 1 | 8.7 | 8.7 | 25 |
-| power | 3 | 2.4 | 7.0 | 20 |
-| null_hold | 11 | 0.6 | 6.0 | 30 |
-| ac | 33 | 0.1 | 2.6 | 30 |
-| collection, flow, model_parameters, controller_cosim | 1 each | 2.2, 2.2, 1.9, 1.1 | 7.4 | 15, 15, 10, 30 |
-| the other eight benches | 33 | 0.3 | 2.6 | 30 |
+| channel | 6 | 11.7 | 68.6 | 30 |
+| channel_range | 8 | 3.8 | 28.0 | 15 |
+| inject | 16 | 2.1 | 27.9 | 15 |
+| cdshift | 3 | 6.2 | 17.9 | 25 |
+| wake | 3 | 6.1 | 16.8 | 30 |
+| controller_supply | 3 | 4.8 | 14.2 | 15 |
+| model | 1 | 9.5 | 9.5 | 25 |
+| power | 3 | 2.9 | 7.7 | 20 |
+| null_hold | 11 | 0.6 | 5.6 | 30 |
+| ac | 33 | 0.2 | 3.4 | 30 |
+| collection, model_parameters, flow, controller_cosim | 1 each | 2.3, 2.8, 2.1, 1.2 | 8.4 | 15, 10, 15, 30 |
+| the other eight benches | 33 | 0.4 | 3.3 | 30 |
 
 The controller testbench (`make rtl-test`) prints 67 passed, 0 failed and 1 listed miss: the case
 "START held across PD release is ignored" fails since PD clears the START synchroniser, and it
@@ -109,7 +124,7 @@ stays listed beside the check that such a START starts the wake window.
 ## Use
 
 ```
-make test        # netlists the schematics, draws the front end, builds the controller, runs the tests
+make test        # netlists the schematics, draws the analog blocks, builds the controller, runs the tests
 make demo        # runs the channel bench at the typical corner and prints its codes
 make crossings   # the short benches, the channel and the inject bench at six crossings (doc/crossings.md)
 make layout      # draws every block of layout/ in Magic into build/layout/NAME.gds
@@ -149,7 +164,7 @@ SG13G2 PDK under `PDK_ROOT`. `make plots` also needs matplotlib.
 | `tools/rules.py` | LU.b and the wide-metal spacing rules measured on each drawn block |
 | `tools/node_caps.py` | the wiring capacitance of named nets in an extracted netlist |
 | `tools/crossings.py`, `tools/crossings_report.py` | the crossing configuration and the report written from its logs |
-| `tools/layout_png.py` | renders the drawn front end to a PNG |
+| `tools/layout_png.py` | renders a drawn block to a PNG |
 | `tools/model_bench.py`, `tools/sweep.py` | the model bench (block runs, model, transistor channel) and the linearity sweep |
 | `tools/plots.py`, `tools/datasheet_table.py` | the datasheet's plots and electrical table |
 | `tools/collection.py` | the model's conversion gain against collection time, its plot, and the collection bench's check |
