@@ -372,8 +372,11 @@ are its cases; V4 and V5 were answered when the converter was drawn.
        comparator still a schematic), so it is 24.5 um. The model's Chold is 7.27 pF at tt.
      - LVS of the drawn peak detector (signoff/peakhold.toml, SIGNOFF PASS at 4778236);
        channel at tt with the three blocks extracted (`signoff sim`, c0df07b): 77.98 fC at
-       Cd 2 and 40 pF, 0.15 % under 78.1; channel_range over 8 samples at tt, 18 pC with
-       no OVERFLOW; CI run below.
+       Cd 2 and 40 pF, 0.15 % under 78.1. Clean-clone CI of 48e0fed: conversion_gain_typical
+       and the project row conversion_gain_centred 77.98 fC at both Cd; channel_range over 8
+       samples at tt, empty windows 4 to 5 and 18 pC with no OVERFLOW; the planted
+       hold_capacitor_short (a unit dropped from cell and layout alike, so LVS matches) caught
+       by model_lsb; signoff/peakhold.toml SIGNOFF PASS.
    * - V5
      - The front end's routing puts 190 to 450 fF on its high-impedance nodes.
      - The converter blocks are drawn with local routing: multi-finger generator devices with
@@ -385,7 +388,8 @@ are its cases; V4 and V5 were answered when the converter was drawn.
      - `make node-caps` at 4778236: HOLDC 89.3, GATE 9.0, DIN 11.4, DFB 11.5, STEER 1.0, comparator
        IN 18.6, LOAD 13.8, STAGE1 5.2 fF; loop_peak (`signoff sim`) 54.2, 54.4 and 55.8 degrees at
        tt, ss_cold and ff_hot, 51.4 at ss_hot_low and 52.6 at sf_cold_high; areas 29,984,
-       198 and 1,226 um2.
+       198 and 1,226 um2. Clean-clone CI of 48e0fed: peakhold_phase_margin 54.2, 54.4 and
+       55.8 degrees; every configuration SIGNOFF PASS.
    * - V6
      - loop_peak's operating point fell back to a transient one at tt and ss_cold, from a loop
        biased 0.4 to 0.55 V low.
