@@ -294,3 +294,9 @@ shunt), loop_peak and peak_lag on the content of 48e0fed. The rows and figures:
 - comparator_delay: 25.4 to 29.6 ns, spread at most 0.01 ns, pedestal 7.9 to 9.8 mV. Without the
   node shunt the run at ff_cold_high fell back to a transient operating point and measured no
   delay (Design failures, Converter layout).
+- channel (Cd 40 pF, content of 48e0fed): every crossing converts the six charges, in range and
+  rising, with INL at most 0.69 LSB. The LSB reads 74.3 to 82.9 fC (82.9 at sf_cold_high and 82.2
+  at ss_hot_low, outside the specification's band, which binds at tt only). The empty window
+  reads 4 to 6, and 18 pC reads 221 to 248 (248 at fs_hot_low).
+- inject (Cd 40 pF, content of 48e0fed): inject_error met, 0.06 to 1.31 %, within the 1.5 % aim
+  at every crossing.
