@@ -93,29 +93,30 @@ sweep, doc/datasheet.md), so 20 pC overflows there.
 
 ### Sign-off time
 
-The CI run above spent 211 minutes of single-thread ngspice runs in the sign-off of
-signoff/iceslope.toml (the span of each run folder's file times, `python3 tools/run_times.py`),
-with every run under half its bench's limit: the longest are the channel (11.7 minutes), the
-model (9.5), cdshift (6.2), wake (6.1) and controller_supply (4.8). The planted faults took 180 s,
-and the four block configurations about a minute and a half together. The run shared the machine with
-a model sweep and crossing runs of one or two threads, which lengthened its runs: the clean-clone
-run of 1eaff18 before the converter was drawn took 26 minutes 39 seconds and 184.1 CPU-minutes,
-with 177 minutes of runs.
+A second clean-clone `.ci/run`, of c1057bf (the records of the run above, its crossing runs and
+docs), ran with the machine otherwise idle: "CI time: 28 min 47 s, 187.5 CPU-minutes", every
+configuration SIGNOFF PASS and every row's figure the same as in the run of 48e0fed. It spent
+182 minutes of single-thread ngspice runs in the sign-off of signoff/iceslope.toml (the span of
+each run folder's file times, `python3 tools/run_times.py`), with every run under half its
+bench's limit: the longest are the channel and the model (8.9 minutes each), wake (5.6), cdshift
+(4.7) and controller_supply (4.3). The planted faults took 171 s, and the four block
+configurations about a minute and a half together. The run of 48e0fed, which shared the machine
+with a model sweep and crossing runs, took 32 minutes 46 seconds and 211 minutes of runs.
 
 | Bench | Runs | Longest run (min) | Sum (min) | Limit (min) |
 |---|---|---|---|---|
-| channel | 6 | 11.7 | 68.6 | 30 |
+| channel | 6 | 8.9 | 52.3 | 30 |
 | channel_range | 8 | 3.8 | 28.0 | 15 |
-| inject | 16 | 2.1 | 27.9 | 15 |
-| cdshift | 3 | 6.2 | 17.9 | 25 |
-| wake | 3 | 6.1 | 16.8 | 30 |
-| controller_supply | 3 | 4.8 | 14.2 | 15 |
-| model | 1 | 9.5 | 9.5 | 25 |
-| power | 3 | 2.9 | 7.7 | 20 |
-| null_hold | 11 | 0.6 | 5.6 | 30 |
-| ac | 33 | 0.2 | 3.4 | 30 |
-| collection, model_parameters, flow, controller_cosim | 1 each | 2.3, 2.8, 2.1, 1.2 | 8.4 | 15, 10, 15, 30 |
-| the other eight benches | 33 | 0.4 | 3.3 | 30 |
+| inject | 16 | 1.6 | 22.4 | 15 |
+| wake | 3 | 5.6 | 15.2 | 30 |
+| cdshift | 3 | 4.7 | 13.9 | 25 |
+| controller_supply | 3 | 4.3 | 12.7 | 15 |
+| model | 1 | 8.9 | 8.9 | 25 |
+| power | 3 | 2.7 | 7.1 | 20 |
+| null_hold | 11 | 0.6 | 6.3 | 30 |
+| ac | 33 | 0.1 | 3.3 | 30 |
+| collection, model_parameters, flow, controller_cosim | 1 each | 2.5, 2.8, 2.0, 1.1 | 8.4 | 15, 10, 15, 30 |
+| the other eight benches | 33 | 0.4 | 3.2 | 30 |
 
 The controller testbench (`make rtl-test`) prints 67 passed, 0 failed and 1 listed miss: the case
 "START held across PD release is ignored" fails since PD clears the START synchroniser, and it
