@@ -6,6 +6,17 @@ comparator delay on the rundown ramp
 * 1e12 ohm shunt, which draws at most 4 pA.
 .options rshunt=1e12
 
+* FIXTURES
+* The comparator's own configuration simulates the bias cell and the lvldn shifter from their
+* schematics, whose netlists are written as top levels, so they are wrapped here. The channel's
+* configuration takes both cells as it has them.
+.subckt bias VDDA VSS IBIAS PD_H PD_HB VBN VBNC VBP VBPC
+.include ../../build/netlist/bias.spice
+.ends bias
+.subckt lvldn VDDA VDDD VSS IN OUT
+.include ../../build/netlist/lvldn.spice
+.ends lvldn
+
 * SUPPLIES AND BIAS
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -73,9 +84,10 @@ meas tran supply avg i(vmeter) from=1.5u to=1.9u
 let delay_high_ns = (trip_high-cross_high)*1e9
 let delay_mid_ns = (trip_mid-cross_mid)*1e9
 let delay_low_ns = (trip_low-cross_low)*1e9
-let delay_spread_ns = max(delay_high_ns, max(delay_mid_ns, delay_low_ns))-min(delay_high_ns, min(delay_mid_ns, delay_low_ns))
+let delay_worst_ns = max(delay_high_ns, max(delay_mid_ns, delay_low_ns))
+let delay_spread_ns = delay_worst_ns-min(delay_high_ns, min(delay_mid_ns, delay_low_ns))
 let pedestal_mv = pedestal_v*1000
 let supply_ua = supply*1e6
-print delay_high_ns delay_mid_ns delay_low_ns delay_spread_ns pedestal_mv out_pd_v out_rest_v supply_ua
+print delay_high_ns delay_mid_ns delay_low_ns delay_worst_ns delay_spread_ns pedestal_mv out_pd_v out_rest_v supply_ua
 .endc
 .end
