@@ -101,7 +101,10 @@ each run folder's file times, `python3 tools/run_times.py`), with every run unde
 bench's limit: the longest are the channel and the model (8.9 minutes each), wake (5.6), cdshift
 (4.7) and controller_supply (4.3). The planted faults took 171 s, and the four block
 configurations about a minute and a half together. The run of 48e0fed, which shared the machine
-with a model sweep and crossing runs, took 32 minutes 46 seconds and 211 minutes of runs.
+with a model sweep and crossing runs, took 32 minutes 46 seconds and 211 minutes of runs. The last clean-clone
+run, of ac0b226 (the rundown and comparator configurations on the channel's block decks), printed
+"CI time: 28 min 55 s, 187.1 CPU-minutes", every configuration SIGNOFF PASS, every row's figure
+the same and 181 minutes of runs.
 
 | Bench | Runs | Longest run (min) | Sum (min) | Limit (min) |
 |---|---|---|---|---|
