@@ -6,7 +6,14 @@ Iceslope test injection: a TEST window with the INJ step against one without
 .param cd=40p
 * The plain window only has to end before the second START, and the run ends once the step
 * window has held its peak, so neither window converts in full.
-.param period=4.2u first=1u vstep=1.0 cinj=2p cf=20p
+.param period=4.2u first=1u vstep=1.0
+
+* CINJ AND CF AS DRAWN
+* Every cap_cmim between INJ and X, and the feedback capacitor, at the kit's 1.5 fF/um2 and
+* 40 aF/um of edge.
+.func cmim(side) {side*side*1.5e-15 + 4*side*40e-18}
+.param cinj={2*cmim(25.77) + cmim(10.05)}
+.param cf={20*cmim(25.77)}
 .param tstep={first+period+2u}
 
 * SUPPLIES AND REFERENCES
