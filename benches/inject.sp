@@ -12,7 +12,7 @@ Iceslope test injection: a TEST window with the INJ step against one without
 * Every cap_cmim between INJ and X, and the feedback capacitor, at the kit's 1.5 fF/um2 and
 * 40 aF/um of edge.
 .func cmim(side) {side*side*1.5e-15 + 4*side*40e-18}
-.param cinj={2*cmim(25.77) + cmim(10.05)}
+.param cinj={2*cmim(25.77)}
 .param cf={20*cmim(25.77)}
 .param tstep={first+period+2u}
 

@@ -45,11 +45,12 @@ XMGATE GATE GATE VDDA VDDA sg13_hv_pmos w=24u l=0.8u ng=4 ; same as an output de
 XMGOFF GATE PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 ; PD: output devices off
 XMOUTX XSRC GATE VDDA VDDA sg13_hv_pmos w=24u l=0.8u ng=4 ; X output device, 40 uA at rest, 0.8 um long for a Z copy within 0.7 % sigma
 XMOUTZ ZSRC GATE VDDA VDDA sg13_hv_pmos w=24u l=0.8u ng=4 ; Z copy, same as XMOUTX
+XMOUTZADD ZSRC GATE VDDA VDDA sg13_hv_pmos w=2.05u l=0.8u ng=1 ; about 5 % more Z current, for the 1.1 pF that Z carries beside Cf in a TEST window
 XMCASX X PCASC XSRC VDDA sg13_hv_pmos w=64u l=0.8u ng=8 ; X cascode
 XMCASZ ZOUT PCASC ZSRC VDDA sg13_hv_pmos w=64u l=0.8u ng=8 ; Z cascode, same as XMCASX
 XMSINKX XSINK NBIAS VSS VSS sg13_hv_nmos w=8u l=2u ng=4 ; four units, 40 uA
 XMSINKZ ZSINK NBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=3 ; three units, XMSINKZHALF and XMTRIM make the fourth
-XMSINKZHALF ZSINK NBIAS VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; half unit
+XMSINKZHALF ZSINK NBIAS VSS VSS sg13_hv_nmos w=1.4u l=2u ng=1 ; half unit and the rest current of XMOUTZADD
 XMTRIM ZSINK TRIMFB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; half unit on the held gate, 5 uA at NBIAS
 XMSCASX X VBNC XSINK VSS sg13_hv_nmos w=8u l=2u ng=4 ; sink cascode
 XMSCASZ ZOUT VBNC ZSINK VSS sg13_hv_nmos w=8u l=2u ng=4 ; same as XMSCASX
@@ -157,7 +158,6 @@ XCF20 Z VREF cap_cmim w=25.77u l=25.77u ; Cf unit
 * TEST INJECTION
 XCINJ1 INJMID INJ cap_cmim w=25.77u l=25.77u ; Cinj, two Cf units, bottom plate on the pin
 XCINJ2 INJMID INJ cap_cmim w=25.77u l=25.77u ; Cinj unit
-XCINJTRIM INJMID INJ cap_cmim w=10.05u l=10.05u ; 153 fF, makes up for the drawn Z node capacitance, the peak detector lag and the conveyor's current gain
 XRINJ INJMID INJTOP VSS rppd w=1u l=194.4u b=0 ; 50 kohm, slows a tester edge to about 1 mV/ns at Z
 XMTESTN INJTOP TEST_H X VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; TEST switch
 XMTESTP INJTOP TEST_HB X VDDA sg13_hv_pmos w=2u l=0.4u ng=1 ; TEST switch, PMOS half

@@ -27,11 +27,11 @@ XMARMSW ARMSW ARM_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; ARM switch, below t
 XMRESET HOLDC HRESET_H VREF VSS sg13_hv_nmos w=2u l=0.45u ng=1 ; HOLDC to VREF within 0.15 us from either rail
 
 * HOLD CAPACITOR
-XCH1 HOLDC VSS cap_cmim w=25.77u l=25.77u ; six 1 pF units and XCHC, near 7 pF on HOLDC with the gates, junctions and wire
+XCH1 HOLDC VSS cap_cmim w=25.77u l=25.77u ; six 1 pF units and XCHC, near 6.7 pF on HOLDC with the gates, junctions and wire
 XCH2 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
 XCH3 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
 XCH4 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
 XCH5 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
 XCH6 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
-XCHC HOLDC VSS cap_cmim w=24.5u l=24.5u ; centring unit, about 0.9 pF, sized to centre the LSB; layout/peakhold.tcl sets the same side at its top
+XCHC HOLDC VSS cap_cmim w=16.2u l=16.2u ; centring unit, about 0.4 pF, sized to centre the LSB; layout/peakhold.tcl sets the same side at its top
 .ends

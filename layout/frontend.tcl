@@ -12,7 +12,6 @@ set trimHold   {1 0.45 1}
 set trimDummy  {0.5 0.45 1}
 set rZero      {1 120}
 set cHoldSide  25.77
-set cInjTrim   10.05
 
 # A frontend.mag in the folder would be read back without its generated subcells.
 load frontend
@@ -385,7 +384,7 @@ set x [next [fet XMADIODE n {1.25 0.45 1} $x $rowBase GAIN GAIN VSS VSS]]
 set x [next [fet XMDRIVE n {1.25 0.45 8} $x $rowBase GATE GAIN VSS VSS]]
 
 # X and Z sinks on one diffusion, Z Z X X X X Z, with the half units beside
-set x [next [fet XMSINKZHALF n {1 2 1} $x $rowBase ZSINK NBIAS VSS VSS]]
+set x [next [fet XMSINKZHALF n {1.4 2 1} $x $rowBase ZSINK NBIAS VSS VSS]]
 set x [next [mos XMSINK n 2 2 7 $x $rowBase VSS \
     {VSS ZSINK VSS XSINK VSS XSINK VSS ZSINK} NBIAS]]
 set x [next [fet XMTRIM n {1 2 1} $x $rowBase ZSINK TRIMFB VSS VSS]]
@@ -434,6 +433,7 @@ set x [next [fet XMCASFB p {5 0.5 2} $x $rowBase GAIN PAIRCASC DFB DFB]]
 set x [next [mos XMOUT p 6 0.8 10 $x $rowBase VDDA \
     {VDDA VDDA XSRC VDDA ZSRC VDDA ZSRC VDDA XSRC VDDA VDDA} \
     {VDDA GATE GATE GATE GATE GATE GATE GATE GATE VDDA}]]
+set x [next [fet XMOUTZADD p {2.05 0.8 1} $x $rowBase ZSRC GATE VDDA VDDA]]
 foreach {name d s} {XMCASX1 X XSRC XMCASZ1 ZOUT ZSRC XMCASZ2 ZOUT ZSRC XMCASX2 X XSRC} {
     set x [next [fet $name p {8 0.8 4} $x $rowBase $d PCASC $s VDDA]]
 }
@@ -572,20 +572,8 @@ set x [next [fet XMPRESET n {0.5 2 1} $x $rowBase TRIMCAP XCLAMP_H TRIMREF VSS]]
 set x [next [fet XMREFFEED p {4 2 4} $x $rowBase TRIMREF PBIAS VDDA VDDA]]
 set x [next [fet XMREFDIODE n {1 2 4} $x $rowBase TRIMREF TRIMREF VSS VSS]]
 
-# Cinj trim, its bottom plate on INJ
-set cx0 [expr {$x + 6.0}]
-set cy0 [expr {$rowBase + 12.0 + $cInjTrim/2.0 - 3.3}]
-place cap_cmim XCINJTRIM $cx0 $cy0 w $cInjTrim l $cInjTrim
-set half [expr {$cInjTrim/2.0}]
-topPlate [expr {$cx0-1.0}] [expr {$cy0-$half-4.2}] [expr {$cx0+1.0}] [expr {$cy0-2.0}]
-topDown $cx0 [expr {$cy0-$half-3.2}]
-stub INJMID $cx0 [expr {$cy0-$half-3.2}] 0
-plate [expr {$cx0+$half-0.3}] [expr {$cy0-1.0}] [expr {$cx0+$half+3.2}] [expr {$cy0+1.0}]
-via via4 [expr {$cx0+$half+2.2}] $cy0
-stub INJ [expr {$cx0+$half+2.2}] $cy0 0
-
 # trim hold capacitor
-set hx [expr {$cx0 + 12.0}]
+set hx [expr {$x + 6.0}]
 set hy [expr {$rowBase + 6.0}]
 set bottomOf {H VSS}
 capArray XCHOLDD $hx $hy {HH HH} [dict create H {XCHOLD1 XCHOLD2 XCHOLD3 XCHOLD4}] $cHoldSide

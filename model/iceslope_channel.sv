@@ -9,7 +9,7 @@ module iceslope_channel #(
     parameter real RF            = 32.82e3,     // ohm
     parameter real CF            = 20.94e-12,   // F
     parameter real Z_REST        = 0.59e-3,     // V, Z against VREF with Rf in place
-    parameter real C_INJ         = 2.153e-12,   // F
+    parameter real C_INJ         = 2.001e-12,   // F
     parameter real R_INJ         = 50.0e3,      // ohm
     parameter real ARM_OFFSET    = 1.21e-3,     // V, HOLDC against a steady input in ARM
     parameter real PEAK_OFFSET   = -1.17e-3,    // V, held level against the input peak

@@ -150,7 +150,9 @@ module iceslope_ctrl (
 
   // CONTROL LINES
   // Decoded from the next state and registered, so the lines into the analog never glitch.
-  // The three clamp and reset lines leave the flops inverted.
+  // The three clamp and reset lines leave the flops inverted. A TEST window releases the Z reset
+  // and opens Rf with ARM, so HOLDC still follows the step that the switches leave on Z, and
+  // closes both again at HOLD.
   localparam logic [7:0] ACTIVE_LOW = 8'b1110_0000;
   logic [7:0] lines_next;  // XCLAMP ZRESET HRESET RFOPEN ARM HOLD RUNDOWN READY
 
@@ -158,7 +160,7 @@ module iceslope_ctrl (
     case (state_next)
       ST_SLEEP, ST_IDLE: lines_next = 8'b1110_0000;
       ST_CLAMP:          lines_next = {timer_next < XCLAMP_CYCLES, 7'b110_0000};
-      ST_ARM:            lines_next = {1'b0, test_next, 6'b00_1000};
+      ST_ARM:            lines_next = {3'b000, test_next, 4'b1000};
       ST_TRACK:          lines_next = {3'b000, test_next, 4'b0000};
       ST_HOLD:           lines_next = {1'b0, test_next, 6'b00_0100};
       ST_RUNDOWN:        lines_next = {1'b0, test_next, 6'b00_0110};

@@ -96,8 +96,9 @@ xwcode7 code7 0 cparasitic C=20f
 
 * TEST WINDOW
 * Sampled in the middle of cycles 75 (ARM), 120 (TRACK), 165 (HOLD) and 200 (RUNDOWN) of the
-* third window, which starts at 17.050 us. The Z reset must be closed in ARM, HOLD and RUNDOWN,
-* Rf open only in TRACK, and the HOLDC reset open from ARM on, so the held test peak survives.
+* third window, which starts at 17.050 us. The Z reset must be open and Rf open in ARM and TRACK,
+* both closed in HOLD and RUNDOWN, and the HOLDC reset open from ARM on, so the held test peak
+* survives.
 .param c75=18.56u c120=19.46u c165=20.36u c200=21.06u
 .meas tran t75_zreset_n find v(zreset_n) at={c75}
 .meas tran t75_hreset_n find v(hreset_n) at={c75}
@@ -114,7 +115,7 @@ xwcode7 code7 0 cparasitic C=20f
 .meas tran t200_hreset_n find v(hreset_n) at={c200}
 .meas tran t200_hold find v(hold) at={c200}
 .meas tran t200_rundown find v(rundown) at={c200}
-.meas tran test_window_errors param='(t75_zreset_n > vddd/2) + (t75_hreset_n < vddd/2) + (t75_rfopen > vddd/2) + (t75_arm < vddd/2)
+.meas tran test_window_errors param='(t75_zreset_n < vddd/2) + (t75_hreset_n < vddd/2) + (t75_rfopen < vddd/2) + (t75_arm < vddd/2)
 + + (t120_zreset_n < vddd/2) + (t120_rfopen < vddd/2) + (t120_arm > vddd/2)
 + + (t165_zreset_n > vddd/2) + (t165_hreset_n < vddd/2) + (t165_rfopen > vddd/2) + (t165_hold < vddd/2)
 + + (t200_zreset_n > vddd/2) + (t200_hreset_n < vddd/2) + (t200_hold < vddd/2) + (t200_rundown < vddd/2)'

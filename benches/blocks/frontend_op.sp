@@ -43,7 +43,7 @@ vinj inj 0 {vdd/2+0.5}
 * Every window starts at t0. The normal and TEST windows start from DONE, the wake window
 * from power-down, so its PD release is the start.
 .param t0=0.2u
-.param txcl={t0+0.5u} tzrs={t0+1.3u} ttrack={t0+1.8u} thold={t0+3.2u} tq={t0+2u}
+.param txcl={t0+0.5u} tzrs={t0+1.3u} thold={t0+3.2u} tq={t0+2u}
 .param edge=2n
 
 * NORMAL WINDOW
@@ -53,11 +53,11 @@ vzrs zrs 0 pwl(0 0 {t0} 0 {t0+edge} {vdd} {tzrs} {vdd} {tzrs+edge} 0)
 vzrsb zrsb 0 pwl(0 {vdd} {t0} {vdd} {t0+edge} 0 {tzrs} 0 {tzrs+edge} {vdd})
 
 * TEST WINDOW
-* ZRESET stays high until TRACK and returns at HOLD, and Rf is open for TRACK.
-vtzrs tzrs 0 pwl(0 {vdd} {ttrack} {vdd} {ttrack+edge} 0 {thold} 0 {thold+edge} {vdd})
-vtzrsb tzrsb 0 pwl(0 0 {ttrack} 0 {ttrack+edge} {vdd} {thold} {vdd} {thold+edge} 0)
-vtrfo trfo 0 pwl(0 0 {ttrack} 0 {ttrack+edge} {vdd} {thold} {vdd} {thold+edge} 0)
-vtrfob trfob 0 pwl(0 {vdd} {ttrack} {vdd} {ttrack+edge} 0 {thold} 0 {thold+edge} {vdd})
+* ZRESET falls and Rf opens at ARM, and both return at HOLD.
+vtzrs tzrs 0 pwl(0 {vdd} {tzrs} {vdd} {tzrs+edge} 0 {thold} 0 {thold+edge} {vdd})
+vtzrsb tzrsb 0 pwl(0 0 {tzrs} 0 {tzrs+edge} {vdd} {thold} {vdd} {thold+edge} 0)
+vtrfo trfo 0 pwl(0 0 {tzrs} 0 {tzrs+edge} {vdd} {thold} {vdd} {thold+edge} 0)
+vtrfob trfob 0 pwl(0 {vdd} {tzrs} {vdd} {tzrs+edge} 0 {thold} 0 {thold+edge} {vdd})
 vstep step 0 pwl(0 {vdd/2+0.5} {tq} {vdd/2+0.5} {tq+5n} {vdd/2-0.5})
 
 * WAKE WINDOW
@@ -165,11 +165,11 @@ let peak_a_mv = peak_a*1e3
 print lag_diff_ns peak_diff_lsb peak_a_mv charge_gain_a charge_gain_b
 
 * TEST WINDOW
-* The Rf switch kicks Z when it opens, so the drift is taken from 50 ns into TRACK.
+* The Rf switch kicks Z when it opens, so the drift is taken from 50 ns after that.
 let zd_rel = v(zd) - v(vrefd)
 let zt_rel = v(zt) - v(vreft)
-meas tran zd_before find zd_rel at=1.99u
-meas tran zd_start find zd_rel at=2.05u
+meas tran zd_before find zd_rel at=1.49u
+meas tran zd_start find zd_rel at=1.55u
 meas tran zd_end find zd_rel at=3.39u
 let z_drift_test_mv = (zd_end - zd_start)*1e3
 let test_edge_mv = (zd_start - zd_before)*1e3

@@ -45,7 +45,7 @@ module iceslope_ctrl_tb;
   function automatic logic [7:0] expected_lines(input int cycle, input bit test, input int done_cycle);
     if (cycle < 25) return 8'b1110_0000;
     if (cycle < 65) return 8'b0110_0000;
-    if (cycle < 90) return {1'b0, test, 6'b00_1000};
+    if (cycle < 90) return {3'b000, test, 4'b1000};
     if (cycle < 160) return {3'b000, test, 4'b0000};
     if (cycle < RUNDOWN_FIRST) return {1'b0, test, 6'b00_0100};
     if (cycle < done_cycle) return {1'b0, test, 6'b00_0110};

@@ -57,7 +57,7 @@ Cycles of the 50 MHz clock from the synchronised START. A TEST window differs on
 | IDLE (awake, no window yet) | | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
 | CLAMP | 0 to 24 | 1 | 1 | 1 | 0 | 0 | 0 | 0 |
 | CLAMP | 25 to 64 | 0 | 1 | 1 | 0 | 0 | 0 | 0 |
-| ARM | 65 to 89 | 0 | 0 (TEST: 1) | 0 | 0 | 1 | 0 | 0 |
+| ARM | 65 to 89 | 0 | 0 | 0 | 0 (TEST: 1) | 1 | 0 | 0 |
 | TRACK | 90 to 159 | 0 | 0 | 0 | 0 (TEST: 1) | 0 | 0 | 0 |
 | HOLD | 160 to 169 | 0 | 0 (TEST: 1) | 0 | 0 | 0 | 1 | 0 |
 | RUNDOWN | 170 to at most 426 | 0 | 0 (TEST: 1) | 0 | 0 | 0 | 1 | 1 |

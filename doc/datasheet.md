@@ -235,10 +235,11 @@ A window runs in 20 ns cycles of CLK from the third clock edge after START rises
 | RUNDOWN | 170 to at most 426 | 3.4 to 8.5 us | counter runs until the comparator falls, or to 255 with OVERFLOW |
 | DONE | | at most 8.6 us | READY high, CODE valid |
 
-A TEST window keeps the Z reset closed until TRACK, opens Rf for TRACK, and closes the Z reset
-again at HOLD. The tester steps INJ down by 1 V 2 us after START; the held peak then stands for
-the injected charge against Cf, within the inject_error row. START is ignored while a window runs
-and while PD is high, but a START still high at the PD release starts the wake window.
+A TEST window opens Rf at ARM together with the Z reset, so HOLDC still follows the small step that
+the switches leave on Z, and closes both again at HOLD. The tester steps INJ down by 1 V 2 us after
+START; the held peak then stands for the injected charge against Cf, within the inject_error row.
+START is ignored while a window runs and while PD is high, but a START still high at the PD release
+starts the wake window.
 
 ## Transimpedance and noise
 
