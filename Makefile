@@ -124,7 +124,7 @@ doc/%_layout.png: build/layout/%.gds tools/layout_png.py
 # NODE CAPACITANCE
 # Wiring capacitance of each drawn block's sensitive nodes from its extracted netlist, for the
 # table in doc/blocks.md.
-NODES_frontend   := GAIN GATE MIRROR TAIL ZOUT Z X
+NODES_frontend   := GAIN GATE MIRROR TAIL ZOUT Z RFLOW X
 NODES_peakhold   := HOLDC GATE DIN DFB MIRROR
 NODES_rundown    := STEER OUT S10
 NODES_comparator := IN THRESH LOAD STAGE1 STAGE2

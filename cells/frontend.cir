@@ -41,16 +41,15 @@ XMAOFF GAIN PD_H VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; PD: driver off
 XMDRIVE GATE GAIN VSS VSS sg13_hv_nmos w=10u l=0.45u ng=8 ; eight fingers of XMADIODE, 40 uA, for a gate pole above 150 MHz
 
 * OUTPUT STAGE
-XMGATE GATE GATE VDDA VDDA sg13_hv_pmos w=24u l=0.8u ng=4 ; same as an output device, 40 uA
+XMGATE GATE GATE VDDA VDDA sg13_hv_pmos w=24u l=0.8u ng=24 ; same as XMOUTX, 40 uA
 XMGOFF GATE PD_HB VDDA VDDA sg13_hv_pmos w=1u l=0.45u ng=1 ; PD: output devices off
-XMOUTX XSRC GATE VDDA VDDA sg13_hv_pmos w=24u l=0.8u ng=4 ; X output device, 40 uA at rest, 0.8 um long for a Z copy within 0.7 % sigma
-XMOUTZ ZSRC GATE VDDA VDDA sg13_hv_pmos w=24u l=0.8u ng=4 ; Z copy, same as XMOUTX
-XMOUTZADD ZSRC GATE VDDA VDDA sg13_hv_pmos w=2.05u l=0.8u ng=1 ; about 5 % more Z current, for the 1.1 pF that Z carries beside Cf in a TEST window
+XMOUTX XSRC GATE VDDA VDDA sg13_hv_pmos w=24u l=0.8u ng=24 ; X output device, 40 uA at rest, 0.8 um long for a Z copy within 0.7 % sigma
+XMOUTZ ZSRC GATE VDDA VDDA sg13_hv_pmos w=26u l=0.8u ng=26 ; Z copy, two fingers of XMOUTX more, for the 1.4 pF that Z carries beside Cf in a TEST window
 XMCASX X PCASC XSRC VDDA sg13_hv_pmos w=64u l=0.8u ng=8 ; X cascode
-XMCASZ ZOUT PCASC ZSRC VDDA sg13_hv_pmos w=64u l=0.8u ng=8 ; Z cascode, same as XMCASX
+XMCASZ ZOUT PCASC ZSRC VDDA sg13_hv_pmos w=69.32u l=0.8u ng=8 ; Z cascode, 13/12 of XMCASX as the copy
 XMSINKX XSINK NBIAS VSS VSS sg13_hv_nmos w=8u l=2u ng=4 ; four units, 40 uA
 XMSINKZ ZSINK NBIAS VSS VSS sg13_hv_nmos w=6u l=2u ng=3 ; three units, XMSINKZHALF and XMTRIM make the fourth
-XMSINKZHALF ZSINK NBIAS VSS VSS sg13_hv_nmos w=1.4u l=2u ng=1 ; half unit and the rest current of XMOUTZADD
+XMSINKZHALF ZSINK NBIAS VSS VSS sg13_hv_nmos w=1.65u l=2u ng=1 ; half unit and the copy's two extra fingers
 XMTRIM ZSINK TRIMFB VSS VSS sg13_hv_nmos w=1u l=2u ng=1 ; half unit on the held gate, 5 uA at NBIAS
 XMSCASX X VBNC XSINK VSS sg13_hv_nmos w=8u l=2u ng=4 ; sink cascode
 XMSCASZ ZOUT VBNC ZSINK VSS sg13_hv_nmos w=8u l=2u ng=4 ; same as XMSCASX

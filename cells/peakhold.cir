@@ -33,5 +33,5 @@ XCH3 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
 XCH4 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
 XCH5 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
 XCH6 HOLDC VSS cap_cmim w=25.77u l=25.77u ; Chold unit
-XCHC HOLDC VSS cap_cmim w=16.2u l=16.2u ; centring unit, about 0.4 pF, sized to centre the LSB; layout/peakhold.tcl sets the same side at its top
+XCHC HOLDC VSS cap_cmim w=14.5u l=14.5u ; centring unit, about 0.32 pF, sized to centre the LSB; layout/peakhold.tcl sets the same side at its top
 .ends

@@ -368,7 +368,7 @@ are its cases; V4 and V5 were answered when the converter was drawn.
      - Chold is six 1 pF units (25.77 um) and a centring unit XCHC in a 5 x 5 array with
        shorted dummies all round (layout/peakhold.tcl, one side variable beside the cell's).
        With the drawn converter in the channel, XCHC of 24.8 um read 77.93 fC at tt (the
-       comparator still a schematic), so it is 24.5 um. The model's Chold is 7.27 pF at tt.
+       comparator still a schematic), so it was 24.5 um, and V8 resized it.
      - LVS of the drawn peak detector (signoff/peakhold.toml, SIGNOFF PASS at 4778236);
        channel at tt with the three blocks extracted (`signoff sim`, c0df07b): 77.98 fC at
        Cd 2 and 40 pF, 0.15 % under 78.1. Clean-clone CI of 48e0fed: conversion_gain_typical

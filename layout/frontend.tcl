@@ -384,7 +384,7 @@ set x [next [fet XMADIODE n {1.25 0.45 1} $x $rowBase GAIN GAIN VSS VSS]]
 set x [next [fet XMDRIVE n {1.25 0.45 8} $x $rowBase GATE GAIN VSS VSS]]
 
 # X and Z sinks on one diffusion, Z Z X X X X Z, with the half units beside
-set x [next [fet XMSINKZHALF n {1.4 2 1} $x $rowBase ZSINK NBIAS VSS VSS]]
+set x [next [fet XMSINKZHALF n {1.65 2 1} $x $rowBase ZSINK NBIAS VSS VSS]]
 set x [next [mos XMSINK n 2 2 7 $x $rowBase VSS \
     {VSS ZSINK VSS XSINK VSS XSINK VSS ZSINK} NBIAS]]
 set x [next [fet XMTRIM n {1 2 1} $x $rowBase ZSINK TRIMFB VSS VSS]]
@@ -407,7 +407,7 @@ set x $rowLeft
 foreach {name d g size} {
     XMPDIODE PBIAS PBIAS {4 2 2}  XMNFEED NBIAS VBP {4 2 2}  XMCDIODE PCASC PCASC {4 2 1}
     XMKFEED PAIRCASC PBIAS {4 2 2}  XMPOFF PBIAS PD_HB {1 0.45 1}  XMCOFF PCASC PD_HB {1 0.45 1}
-    XMABIAS GAIN PBIAS {4 2 1}  XMGATE GATE GATE {6 0.8 4}  XMGOFF GATE PD_HB {1 0.45 1}
+    XMABIAS GAIN PBIAS {4 2 1}  XMGATE GATE GATE {1 0.8 24}  XMGOFF GATE PD_HB {1 0.45 1}
 } {
     set x [next [fet $name p $size $x $rowBase $d $g VDDA VDDA]]
 }
@@ -429,13 +429,19 @@ set x [next [mos XMIN p 10 0.5 66 $x $rowBase TAIL $strips $gates]]
 set x [next [fet XMCASY p {5 0.5 2} $x $rowBase MIRROR PAIRCASC DY DY]]
 set x [next [fet XMCASFB p {5 0.5 2} $x $rowBase GAIN PAIRCASC DFB DFB]]
 
-# X output and its Z copy, X Z Z X on a common source with end dummies
-set x [next [mos XMOUT p 6 0.8 10 $x $rowBase VDDA \
-    {VDDA VDDA XSRC VDDA ZSRC VDDA ZSRC VDDA XSRC VDDA VDDA} \
-    {VDDA GATE GATE GATE GATE GATE GATE GATE GATE VDDA}]]
-set x [next [fet XMOUTZADD p {2.05 0.8 1} $x $rowBase ZSRC GATE VDDA VDDA]]
-foreach {name d s} {XMCASX1 X XSRC XMCASZ1 ZOUT ZSRC XMCASZ2 ZOUT ZSRC XMCASX2 X XSRC} {
-    set x [next [fet $name p {8 0.8 4} $x $rowBase $d PCASC $s VDDA]]
+# X output and its Z copy, 24 and 26 fingers of one size: drain strips X Z Z X on a common
+# source with the odd Z strip in the middle, a dummy finger at each end
+set strips {VDDA VDDA}
+set gates {VDDA}
+foreach drain [concat [lrepeat 3 XSRC ZSRC ZSRC XSRC] ZSRC [lrepeat 3 XSRC ZSRC ZSRC XSRC]] {
+    lappend strips $drain VDDA
+    lappend gates GATE GATE
+}
+lappend strips VDDA
+lappend gates VDDA
+set x [next [mos XMOUT p 1 0.8 52 $x $rowBase VDDA $strips $gates]]
+foreach {name d s w} {XMCASX1 X XSRC 8 XMCASZ1 ZOUT ZSRC 8.665 XMCASZ2 ZOUT ZSRC 8.665 XMCASX2 X XSRC 8} {
+    set x [next [fet $name p [list $w 0.8 4] $x $rowBase $d PCASC $s VDDA]]
 }
 
 set x [next [fet XMRFP p {10 0.4 8} $x $rowBase RFLOW RFOPEN_H VREF VDDA]]

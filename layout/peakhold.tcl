@@ -1,6 +1,6 @@
 # Side of the centring unit XCHC in um, the same as in cells/peakhold.cir. The array pitch
 # takes any side up to 25.77.
-set centreSide 16.2
+set centreSide 14.5
 
 # A peakhold.mag in the folder would be read back without its generated subcells.
 load peakhold

@@ -12,7 +12,7 @@ production tester.
 ```
               VREF                    Rf 32.8k (RFOPEN) || Cf 20p, to VREF
 detector --XIN--X[ frontend ]Z----+----[ peakhold ]--HOLDC--+--(+)[ comparator ]--lvldn--CMP--+
-(I, Cd)         | Cx               |      Chold 7.3p         |   (-) VREF - 9 mV              |
+(I, Cd)         | Cx               |      Chold 6.8p         |   (-) VREF - 9 mV              |
 INJ --Cinj--TEST+                  |                         +--[ rundown ] 1 uA              |
 IBIAS --[ bias ]-- VBN VBNC VBP VBPC to every block                                           |
 PD TEST XCLAMP_N ZRESET_N HRESET_N RFOPEN ARM HOLD RUNDOWN <--lvlup-- [ iceslope_ctrl ] <-----+

@@ -116,7 +116,7 @@ Some notes on these figures:
 |---|---|---|
 | peakhold | input pair XMIN, XMFB | one 18-finger device, drains DIN DFB DFB DIN DIN DFB DFB DIN on a common TAIL, a dummy finger at each end |
 | peakhold | mirror XMMD, XMMO | one 18-finger device, drains MIRROR MIRROR GATE GATE GATE GATE MIRROR MIRROR, dummies on VDDA |
-| peakhold | hold capacitor | six 1 pF units (25.77 um) and the centring unit XCHC (24.5 um) in a 5 x 5 array with shorted dummies all round |
+| peakhold | hold capacitor | six 1 pF units (25.77 um) and the centring unit XCHC (14.5 um) in a 5 x 5 array with shorted dummies all round |
 | rundown | ten series units and the cascode | one 11-finger device, every stack node a shared diffusion strip; the steering pair one 2-finger device beside the cascode drain |
 | comparator | input pair XMIN, XMREF | one 10-finger device, fingers T A A B B B B A A T on a common TAIL |
 | comparator | mirror XMLOAD, XMMIRROR | one 6-finger device, fingers D A A B B D, each side two fingers either side of its drain strip, dummies wholly on VDDA |

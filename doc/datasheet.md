@@ -5,7 +5,7 @@ built on IHP SG13G2 with sg13_hv devices on VDDA (3.0 to 3.6 V, -20 to 85 C) and
 the kit's 1.2 V cells (VDDD). The detector sits on the X node of a second-generation current
 conveyor, which holds X at VREF, so the conversion gain and the output noise do not depend on the
 detector capacitance (2 to 40 pF). The conveyed current flows into Rf (32.8 kohm rppd) parallel
-Cf (20 pF cmim) at Z, a peak detector holds the maximum on a 7 pF cmim, and a 1 uA cascoded
+Cf (20 pF cmim) at Z, a peak detector holds the maximum on a 6.8 pF cmim, and a 1 uA cascoded
 current runs the hold capacitor down while the controller counts 50 MHz clocks until the
 comparator trips (a Wilkinson converter). A Z current null, sampled in every idle and clamp
 phase, keeps the Z rest level within an LSB. A TEST pin injects a known charge through an on-chip
@@ -15,7 +15,7 @@ capacitor for the production tester. The channel sleeps between windows and draw
 ```
               VREF                    Rf 32.8k (RFOPEN) || Cf 20p, to VREF
 detector --XIN--X[ frontend ]Z----+----[ peakhold ]--HOLDC--+--(+)[ comparator ]--lvldn--CMP--+
-(I, Cd)         | Cx 72p           |      Chold 7.3p         |   (-) VREF - 9 mV              |
+(I, Cd)         | Cx 72p           |      Chold 6.8p         |   (-) VREF - 9 mV              |
 INJ --Cinj--TEST+                  |                         +--[ rundown ] 1 uA              |
 IBIAS --[ bias ]-- VBN VBNC VBP VBPC to every block                                           |
 PD TEST XCLAMP_N ZRESET_N HRESET_N RFOPEN ARM HOLD RUNDOWN <--lvlup-- [ iceslope_ctrl ] <-----+

@@ -429,21 +429,24 @@ ff_cold_high.
 **Held test peak against the drawn Cinj.** The inject bench took Cinj as 2 pF, while 2.154 pF
 was drawn between INJ and X (the two 1 pF units and a 153 fF unit added to centre the figure).
 Against the drawn Cinj the held peak read 100.7 mV of 107.65 at tt (6.5 % low, Cd 40 pF). Copies
-of the extracted inject deck split the loss. Z rose 5.5 % short of Q/Cf, because Z carries about
-1.16 pF beside Cf in a TEST window: 448 fF of Z wiring, 269 fF on ZOUT through the link, 283 fF on
-RFLOW, which follows Z through Rf once the Rf switch opens, and the junctions of the switches and
-cascodes. None of it is cmim, so the injection unit could only cover it at one corner. When the Z
-reset opened at TRACK, the switches left Z 2.6 mV low while HOLDC stayed at its ARM level, so
-the first 2.4 mV of the rise lifted nothing (2.3 %). The peak detector's own share was under
-0.6 %, since HOLDC rises 1 mV above Z when the ARM sink lets go and ends 0.8 mV above the peak.
-The controller now releases the Z reset and opens Rf at ARM in a TEST window, so HOLDC follows
-the switch step before TRACK (held peak 102.4 mV of 107.65 on a copy, with no other change).
-A 2.05 um finger XMOUTZADD beside the Z copy adds the current that Z's own capacitance takes,
-and the 153 fF unit is gone, so Cinj is the two 1 pF units. A 1.37 um finger read 0.9 % low
-and a 3.2 um one 5.4 % high at tt; a 6 um by 3.4 um finger spread the corners as much as the
-short one. Against 2.0005 pF the held peak reads 100.25, 100.85 and 99.14 mV at tt, ss_cold and
-ff_hot (Cd 40 pF). The spread follows the cmim corners, since Cf moves by 10 % and the wiring
-does not. The extra Z gain shrank the LSB to 67 fC at tt, and XCHC went from 24.5 to 15.5 um.
+of the extracted inject deck split the loss. When the Z reset opened at TRACK, the switches left
+Z 2.6 mV low while HOLDC stayed at its ARM level, so the first 2.4 mV of the rise lifted nothing.
+Z itself rose about 7 % short of Q/Cf: with series sources on the output devices, the Z copy
+conveyed 1.055 times the X charge (19 fingers against 18 on that copy), and Z rose 98.3 mV for
+2.10 pC, so Z carries about 1.4 pF beside Cf in a TEST window (448 fF of Z wiring, 269 fF on ZOUT
+through the link, 283 fF on RFLOW, which follows Z through Rf once the Rf switch opens, and the
+junctions of the switches and cascodes). None of it is cmim, so the injection unit could only
+cover it at one corner. The peak detector's own share was under 0.6 %.
+
+The controller now releases the Z reset and opens Rf at ARM in a TEST window, so HOLDC follows the
+switch step before TRACK (held peak 102.4 mV of 107.65 on a copy, with no other change). The Z
+copy is 26 fingers against the X output's 24, all 1 um wide, with its cascode and sink scaled
+alike, so the current that reaches Cf matches the X current. The 153 fF unit is gone, so Cinj is
+the two 1 pF units. A separate 2.05 um finger beside the old four-finger copy met the row as
+well, but its ratio moved with the signal current and the INL at tt rose from 0.45 to 1.05 LSB.
+With the finger copy, the held peak reads 100.41, 100.98 and 99.35 mV of 100.0 at tt, ss_cold
+and ff_hot (Cd 40 pF). The spread follows the cmim corners, since Cf moves by 10 % and the wiring
+does not. The extra Z gain shrank the LSB, and XCHC went from 24.5 to 14.5 um.
 
 ## Sign-off time
 
