@@ -76,7 +76,7 @@ module iceslope_system_tb;
   function automatic logic [7:0] window_lines(input int cycle, input bit test);
     if (cycle < 25) return 8'b1110_0000;                   // CLAMP
     if (cycle < 65) return 8'b0110_0000;                   // CLAMP, X clamp open
-    if (cycle < 90) return {1'b0, test, 6'b00_1000};       // ARM
+    if (cycle < 90) return {3'b000, test, 4'b1000};        // ARM
     if (cycle < 160) return {3'b000, test, 4'b0000};       // TRACK
     if (cycle < RUNDOWN_FIRST) return {1'b0, test, 6'b00_0100};  // HOLD
     return rundown_lines(test);

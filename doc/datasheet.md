@@ -314,8 +314,8 @@ which VDDD charges at the release with a peak of 1.5 mA at ss_cold, 3.4 mA at tt
 The front end (conveyor, Cx, Rf, Cf, Cinj, the Z null and its hold capacitor) is drawn in
 layout/frontend.tcl with the kit's Magic generators. Its area is 0.42 mm2 (frontend.area_um2 of
 signoff/frontend.toml). The input pair and mirror are common-centroid with dummies, the X output
-and its Z copy are interleaved, and Cf and Cinj share one array of equal units with dummies
-around.
+(24 fingers) and its Z copy (26 fingers) are interleaved on one device, and Cf and Cinj share one
+array of equal units with dummies around.
 
 ![Drawn peak detector](peakhold_layout.png)
 
@@ -323,7 +323,7 @@ The converter is drawn as well, with local routing: the peak detector (0.030 mm2
 hold array), the rundown source (198 um2) and the comparator (1,226 um2). The peak detector's
 pair and mirror and the comparator's pair and mirror are interdigitated with dummies, the ten
 rundown units and their cascode are one row of shared diffusion, and Chold is six 1 pF units and
-a 0.9 pF centring unit with shorted dummies around them. Every channel figure above comes from
+a 0.32 pF centring unit with shorted dummies around them. Every channel figure above comes from
 these extracted layouts. doc/blocks.md gives the node capacitances. Bias, the level shifters and
 ctrlpower are still schematics.
 
