@@ -4,21 +4,21 @@
 
 module iceslope_channel #(
     // tt values from the block runs of the model bench
-    parameter real CONVEYOR_GAIN = 0.9981,      // Z current per detector current
-    parameter real CONVEYOR_LAG  = 13.2e-9,     // s, X transfer at Cd 40 pF
+    parameter real CONVEYOR_GAIN = 1.0811,      // Z current per detector current
+    parameter real CONVEYOR_LAG  = 12.9e-9,     // s, X transfer at Cd 40 pF
     parameter real RF            = 32.82e3,     // ohm
-    parameter real CF            = 20.94e-12,   // F
-    parameter real Z_REST        = 0.59e-3,     // V, Z against VREF with Rf in place
+    parameter real CF            = 20.96e-12,   // F
+    parameter real Z_REST        = 0.61e-3,     // V, Z against VREF with Rf in place
     parameter real C_INJ         = 2.001e-12,   // F
     parameter real R_INJ         = 50.0e3,      // ohm
-    parameter real ARM_OFFSET    = 1.21e-3,     // V, HOLDC against a steady input in ARM
-    parameter real PEAK_OFFSET   = -1.17e-3,    // V, held level against the input peak
-    parameter real PEAK_LAG      = 3.41e-9,     // s
+    parameter real ARM_OFFSET    = 1.06e-3,     // V, HOLDC against a steady input in ARM
+    parameter real PEAK_OFFSET   = -1.33e-3,    // V, held level against the input peak
+    parameter real PEAK_LAG      = 2.94e-9,     // s
     parameter real ARM_CURRENT   = 1.3e-6,      // A, pulls HOLDC down in ARM
-    parameter real CHOLD         = 7.27e-12,    // F
+    parameter real CHOLD         = 6.69e-12,    // F
     parameter real I_RUNDOWN     = 1.006e-6,    // A
     parameter real PEDESTAL      = 8.79e-3,     // V, comparator threshold below VREF
-    parameter real CMP_DELAY     = 28.3e-9,     // s, HOLDC crossing to CMP at VDDD
+    parameter real CMP_DELAY     = 27.9e-9,     // s, HOLDC crossing to CMP at VDDD
     parameter real STEP          = 0.5e-9       // s
 ) (
     input  real  i_det,     // detector current drawn out of XIN (A), positive for a charge

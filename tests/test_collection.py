@@ -103,4 +103,4 @@ def test_table_gives_gain_against_400ns(tmp_path):
 
 
 def test_model_time_constant_from_its_source():
-    assert collection.model_bench_tau_ns() == pytest.approx(32.82e3 * 20.94e-12 * 1e9, rel=1e-6)
+    assert collection.model_bench_tau_ns() == pytest.approx(32.82e3 * 20.96e-12 * 1e9, rel=1e-6)

@@ -131,7 +131,7 @@ module iceslope_system_tb;
   endfunction
 
   function automatic real ideal_test_code();
-    return offset_code() + INJ_STEP * channel.c_inj / channel.cf / lsb_volts();
+    return offset_code() + INJ_STEP * channel.c_inj * channel.conveyor_gain / channel.cf / lsb_volts();
   endfunction
 
   // STIMULUS

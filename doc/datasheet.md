@@ -163,16 +163,17 @@ Figures from the CI run of 48e0fed. Where a corner gives several figures (Cd 2 a
 ![Codes against charge](plots/codes.png)
 
 The code grows with the charge at 78.0 fC a count at tt (channel bench of the CI run named above,
-Cd 40 pF), within 0.2 % of the specification's 78.1 fC, since the hold capacitor's centring unit is
-sized for it. The channel is untrimmed, so the slope moves with Rf and the hold capacitor over the
-corners: 74.9 fC at ss_cold and 82.1 fC at ff_hot. The specification sets the 74.2 to 82 fC band
-at tt only, and the every-corner row is a stretch row, so ff_hot stands just outside the band
-without failing sign-off. The empty window reads 4 to 5, which is the pedestal set at the
+Cd 2 and 40 pF), within 0.2 % of the specification's 78.1 fC, since the hold capacitor's centring
+unit is sized for it. The channel is untrimmed, so the slope moves with Rf and the hold capacitor
+over the corners: 74.9 fC at ss_cold and 82.5 fC at ff_hot. The specification sets the 74.2 to 82
+fC band at tt only, and the every-corner row is a stretch row, so ff_hot stands just outside the
+band without failing sign-off. The empty window reads 4 to 5, which is the pedestal set at the
 comparator threshold with the offsets of the offset table.
 
-With 78 fC a count and that pedestal, 255 counts end below 20 pC: the last code below OVERFLOW
-comes at 19.5 pC at tt and 18.7 pC at ss_cold (model sweep below), while 18 pC reads 236 at tt
-and 246 at ss_cold in the channel bench.
+With 78 fC a count and that pedestal, 255 counts end below 20 pC: 18 pC reads 235 at tt and 245 at
+ss_cold in the channel bench. The model sweep below (last code below OVERFLOW at 19.5 pC at tt and
+18.7 pC at ss_cold) was run before the Z copy was widened and has not been run again; the LSB it
+was made with differs from today's by under 0.2 % at tt.
 
 The linearity over the whole range comes from the model, since a transistor run of 1,000 windows
 would take days. `make sweep` takes each corner's model parameters from the block runs of the
@@ -245,8 +246,10 @@ starts the wake window.
 
 ![Transimpedance against frequency](plots/transimpedance.png)
 
-The transimpedance is 90.3 dBohm at 1 kHz at tt (33 kohm), with its pole at Rf Cf (231 kHz at
-tt). It moves by the rppd spread over the corners.
+The transimpedance is 91.0 dBohm at 1 kHz at tt (35.5 kohm, Rf times the Z copy's 26/24 of the
+X current), with its pole at Rf Cf (231 kHz at tt). It moves by the rppd spread over the corners:
+91.8 dBohm at ss_cold and 90.2 at ff_hot (ac bench of the CI run named above). The curve was drawn
+before the Z copy was widened, so it stands 0.7 dB under today's figures.
 
 ![Output noise density at Z](plots/noise_density.png)
 
@@ -260,8 +263,10 @@ front-end run at each corner):
 | ss_cold | 155.2 | 5.39 | 28,800 | 4.6 | 0.060 |
 | ff_hot | 133.7 | 5.94 | 22,500 | 3.6 | 0.042 |
 
-The noise figures are those of the noise bench in the CI run named above (extracted front end);
-Cd 2 pF reads the same within 0.04 %. With the null amplifier parked in the window the extracted
+The table's figures are those of the noise bench in the CI run of 48e0fed (extracted front end),
+before the Z copy was widened; Cd 2 pF reads the same within 0.04 %. The CI run named above reads
+155.5 uV at Z at tt (Cd 40 pF): the widened copy raises the signal at Z by about 8 % and this
+noise by 7 %, and the input columns and the contributors below were not computed again. With the null amplifier parked in the window the extracted
 front end reads as the schematic does (145.6 against 145.9 uV at tt), where it read 133.0 uV
 before, when the amplifier's copy of Z on the held trim gate took gain and noise off alike. The table below gives the largest contributors at tt, from
 the same bench run on the schematic netlist (`make plots`), whose device names are those of the
