@@ -323,9 +323,10 @@ are its cases; V4 and V5 were answered when the converter was drawn.
        the schematic at tt (89.53 against 90.34 dBohm) and spread with sigma 0.31 dB over 8
        samples at ff_hot.
      - The amplifier's input is parked on VREF while ZRESET is low, and NULLOUT and its sense
-       node are short straps in the null row, away from TRIM and TRIMCAP. The centring unit is
-       153 fF again for the charge the amplifier no longer takes. The ac deck starts Z at VREF
-       and selects Sparse, since KLU settles its servo 0.5 V low (Design failures, Channel).
+       node are short straps in the null row, away from TRIM and TRIMCAP. The injection centring
+       unit was set again for the charge the amplifier no longer takes (V8 removed it). The ac
+       deck starts Z at VREF and selects Sparse, since KLU settles its servo 0.5 V low (Design
+       failures, Channel).
      - ac at every corner (`signoff sim`, extracted): 90.337, 91.100 and 89.524 dBohm at tt,
        ss_cold and ff_hot against 90.342, 91.105 and 89.529 on the schematic; rows
        transimpedance_1k_mismatch_ff_hot and transimpedance_1k_sigma_ff_hot over 8 samples at
@@ -406,6 +407,6 @@ are its cases; V4 and V5 were answered when the converter was drawn.
        against the model's 72 and 122 (1 LSB); the datasheet's curve and points from the run
        on 3a42f40 (Collection time).
    * - V8
-     - Held test peak 6.5 to 7.3 % under Vstep Cinj/Cf with Cinj as drawn.
-     - Z reset and Rf open at ARM; XMOUTZADD feeds Z's own capacitance; Cinj is two units.
-     - inject rows, CI of CIHASH
+     - Held test peak 6.5 to 7.3 % low against the drawn Cinj.
+     - Z reset and Rf open at ARM; Z copy 26 fingers against 24; Cinj two units.
+     - CI of ffcc396: 0.37 to 0.98 %, 10 samples 0.20 to 1.12 %.

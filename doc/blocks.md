@@ -91,19 +91,23 @@ still has its spine and channel tracks, which is why its nodes carry ten to fift
 
 | Block | Size (um) | Area (um2) | Wiring capacitance of the sensitive nodes (fF) |
 |---|---|---|---|
-| frontend | 816 x 516 | 420,840 | GAIN 196.2, GATE 191.3, MIRROR 237.4, TAIL 351.0, ZOUT 268.7, Z 447.8, X 334.3 |
-| peakhold | 151.0 x 198.6 | 29,984 | HOLDC 89.3, GATE 9.0, DIN 11.4, DFB 11.5, MIRROR 25.3 |
+| frontend | 816 x 516 | 420,840 | GAIN 198.9, GATE 241.1, MIRROR 240.0, TAIL 352.6, ZOUT 279.0, Z 456.2, RFLOW 290.7, X 343.0 |
+| peakhold | 151.0 x 198.6 | 29,984 | HOLDC 91.5, GATE 9.0, DIN 11.4, DFB 11.5, MIRROR 25.3 |
 | rundown | 34.2 x 5.8 | 198 | STEER 1.0, OUT 0.5, S10 0.2 |
 | comparator | 48.2 x 25.4 | 1,226 | IN 18.6, THRESH 18.1, LOAD 13.8, STAGE1 5.2, STAGE2 4.3 |
 
 The capacitances are printed by `make node-caps` (tools/node_caps.py), which sums every wiring
 capacitor of the extraction on each net, to VSS, the supplies and other nets alike. The areas are
-the block's area_um2 from its sign-off run. Both come from the build of commit 4778236.
+the block's area_um2 from its sign-off run. Both come from the build of commit ffcc396 (the
+other two blocks read the same as at 4778236).
 
 Some notes on these figures:
 
-- 76 fF of HOLDC's 89 fF lies to VSS over the hold array and adds to Chold, which the centring
+- Most of HOLDC's 91.5 fF lies to VSS over the hold array and adds to Chold, which the centring
   unit XCHC takes into account.
+- RFLOW follows Z through Rf once the Rf switch opens in a TEST window, so its 291 fF adds to the
+  Z capacitance there, with ZOUT's through the link. The Z copy's two extra fingers supply the
+  charge that this capacitance takes (doc/failures.md, Test injection).
 - The kit's Magic extraction rules give every poly shape, transistor gates included, an area
   capacitance to the substrate (87 aF/um2), so the large gates of the pairs add about 11 fF each
   to IN and THRESH that the transistor model carries as well.

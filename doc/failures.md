@@ -448,6 +448,12 @@ With the finger copy, the held peak reads 100.41, 100.98 and 99.35 mV of 100.0 a
 and ff_hot (Cd 40 pF). The spread follows the cmim corners, since Cf moves by 10 % and the wiring
 does not. The extra Z gain shrank the LSB, and XCHC went from 24.5 to 14.5 um.
 
+**Controller bench line of the TEST window.** The controller bench around the model expects the
+code of a TEST window from Cinj/Cf alone, while the model conveys the injected current with its
+conveyor gain, as it does the detector's. With the block-run gain of 1.081 as the model's default
+the window read 2.2 LSB off that line (tolerance 1.5 LSB). The line now takes the gain, and the
+window reads 0.4 LSB off it.
+
 ## Sign-off time
 
 **CI past its time.** A clean-clone CI of d2049ad on an idle 8-core machine took 97 minutes and
