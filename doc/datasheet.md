@@ -31,7 +31,7 @@ PD TEST XCLAMP_N ZRESET_N HRESET_N RFOPEN ARM HOLD RUNDOWN <--lvlup-- [ iceslope
 | XIN | analog in | detector node (conveyor X); the detector draws its current out of XIN |
 | VREF | analog in | mid-supply reference and the return of Rf and Cf; decouple with 100 nF at the pin |
 | IBIAS | analog in | 10 uA bias current, sourced into the chip |
-| INJ | analog in | tester step into Cinj (1 V falling step); rests at VREF + 0.5 V |
+| INJ | analog in | tester step into Cinj = 2.0005 pF as drawn (every capacitor between INJ and X: two 25.77 um cmim units at the kit's 1.5 fF/um2 and 40 aF/um; against Cf 20.005 pF of twenty such units, the value the inject bench puts in Vstep Cinj/Cf), through 50 kohm of rppd; 1 V falling step; rests at VREF + 0.5 V |
 | PD | digital in | power-down, asynchronous; CLK must be held low while PD is high |
 | TEST | digital in | test window; must be settled before START rises |
 | START | digital in | starts a window on its rising edge (synchronised) |
